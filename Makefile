@@ -1,0 +1,40 @@
+# make       builds every layout and netlist from source
+# make test  runs pytest, then signoff run signoff/bbg.toml whole
+
+PYTHON ?= python3
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2)
+endif
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+CELLS := bbg_bias bbg_amp
+GDS := $(CELLS:%=build/gds/%.gds)
+JINZU_SOURCES := $(wildcard jinzu/*.py jinzu/*/*.py)
+
+.PHONY: all layouts views test pytest signoff clean
+
+all: layouts views
+
+layouts: $(GDS)
+
+build/gds/%.gds: layout/%.py $(JINZU_SOURCES) specs/bbg.toml
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -zz -r $< -rd output=$@
+
+# no view is generated yet: symbol, LEF and Verilog-A model are pending
+views:
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: layouts
+	$(SIGNOFF) run signoff/bbg.toml
+
+clean:
+	rm -rf build

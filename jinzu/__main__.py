@@ -1,0 +1,3 @@
+from jinzu.cli import main
+
+raise SystemExit(main())
