@@ -12,18 +12,25 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := bbg_bias bbg_amp
+PAIRS := input load
 GDS := $(CELLS:%=build/gds/%.gds)
+PAIR_GDS := $(PAIRS:%=build/gds/bbg_amp__pair_%.gds)
 JINZU_SOURCES := $(wildcard jinzu/*.py jinzu/*/*.py)
 
 .PHONY: all layouts views test pytest signoff clean
 
 all: layouts views
 
-layouts: $(GDS)
+layouts: $(GDS) $(PAIR_GDS)
 
-build/gds/%.gds: layout/%.py $(JINZU_SOURCES) specs/bbg.toml
+build/gds/%.gds: layout/%.py design/%.spice $(JINZU_SOURCES) specs/bbg.toml
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -r $< -rd output=$@
+
+# each matched pair of bbg_amp alone, as jinzu place pair draws it inside the amplifier
+build/gds/bbg_amp__pair_%.gds: $(JINZU_SOURCES) specs/bbg.toml
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m jinzu place pair --spec specs/bbg.toml --cell bbg_amp --pair $* --output $@
 
 # no view is generated yet: symbol, LEF and Verilog-A model are pending
 views:

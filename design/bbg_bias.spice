@@ -7,5 +7,5 @@ XMB2 NP IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XMB3 NP NP VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 XMB4 VBIAS NP VDD VDD sg13_lv_pmos w=2u l=4u ng=1
 * vbias diode, one unit of the input pair
-XMB5 VBIAS VBIAS VSS VSS sg13_lv_nmos w=4u l=4.8u ng=1
+XMB5 VBIAS VBIAS VSS VSS sg13_lv_nmos w=6u l=7.2u ng=1
 .ends bbg_bias

@@ -1,0 +1,199 @@
+Design review
+=============
+
+The generator's plan was reviewed before any design work, and again by reading the plan and the specification. Each finding below states the case that fails, the fix that was taken, and the bench or run that covers it. A cover marked *planned* does not exist yet, and the finding has a row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Forward bias at code +15, ff 125 C. With the negative region's low rail at VPW = +0.375 V, the off switches from CF's bottom plate to VSS conduct (42 uA from VPW, +12 mV of error), and VDDAUX = VPW + VDD reaches 1.695 V.
+     - fatal
+     - The isolated p-well and the negative region's low rail follow VLOW, the lower of VPW and VSS, so forward bias runs that region at core levels.
+     - planned: ``ends`` and ``transfer`` at ff_hot_high, the device voltage check
+   * - 2
+     - Full-span step into 100 pF. The summing node was reset for half of every cycle and a class-A output stage slewed at 10 uA, so settling took 4.9 to 7.75 us.
+     - fatal
+     - Two adder banks take turns, so the loop is always closed. The output stage is class AB with at least 80 uA each way. C4 is about 10 pF.
+     - existing: ``amp`` rows ``amp_isink`` and ``amp_isource`` on ``bbg_amp``; planned: ``step`` at every corner
+   * - 3
+     - Step from -16 to +15, or reset from -16, at 1.32 V. M5 closed at VPW = -0.4 V and saw VGS = 1.72 V, and the output NMOS drain was forward-biased by 0.4 V.
+     - serious
+     - A mode sequencer aims the loop at code -1 with CP1 running and closes M5 only above -50 mV. M5's gate driver is stacked.
+     - planned: ``step`` with both mode changes and a reset from -16, the device voltage check
+   * - 4
+     - Reset with a positive amplifier offset sent VPW through M5 to about VDD - 0.1 V, forward-biasing the island's p-well.
+     - serious
+     - At reset a core NMOS pulls VAMP to VSS and the output stage is switched off. CLK must run before RST_N rises.
+     - existing: ``amp`` row ``amp_reset`` on ``bbg_amp``; planned: ``step`` reset case, datasheet
+   * - 5
+     - Monte Carlo at code -16. The amplifier integrated its own offset while X was reset, and with sigma(Vos) = 2 mV the 3 sigma error reached 35 to 48 mV.
+     - serious
+     - The alternating banks remove the reset of X. The input pair is sized for sigma(Vos) of 1 mV at most.
+     - existing: hand calculation in the amplifier notes; planned: ``error_mc_lowest``, ``error_mc_highest``, ``jinzu mismatch amp``
+   * - 6
+     - Code -16 with C3 drawn over transistors. Node F on C3's Metal5 plate gave Cp_F of 5 % and about 20 mV of gain error.
+     - serious
+     - Node F is the top plate of C3 and CF, C3's bottom plate is on the summing node, and nothing is routed under C3 or CF. Budget 0.5 %.
+     - planned: ``error_ends`` after extraction, the node F detour fault
+   * - 7
+     - Step at ff_hot_high. Settling needs an output stage gm of at least 0.25 mS, 12 uA at 125 C for the small-signal part alone.
+     - serious
+     - The amplifier is budgeted at 30 uA with a class-AB output stage.
+     - existing: ``amp`` rows ``amp_iq``, ``amp_crossover`` and ``amp_phase_margin`` on ``bbg_amp``; planned: ``supply``, ``step``
+   * - 8
+     - CI on a 2-core machine. The first table needed 124 of 120 core-minutes before DRC, LVS and extraction, at 34 core-seconds per simulated microsecond.
+     - fatal
+     - Three corners, short benches for the faults, Monte Carlo and the 0.6 V row, 20 seeds, and a budget in simulated microseconds within 90 core-minutes.
+     - planned: the measured rate and CI time in the simulation notes
+   * - 9
+     - Overshoot at -40 C with fast capacitors, where the loop's gain-bandwidth peaks. No CI corner has that crossing.
+     - serious
+     - A crossing study outside CI at sf, fs, ss and ff, both temperatures, both supplies and both capacitor corners.
+     - planned: crossing study report
+   * - 10
+     - Reverse bias at ss -40 C and 0.9 V. CF's VSS switch, driven from VDDAUX = 0.5 V, settled to -2.9 mV in 380 ns.
+     - serious
+     - CF's VSS switch is driven to VDD through a stacked driver.
+     - planned: ``transfer`` at ss_cold_low
+   * - 11
+     - Code 0 in forward bias. The output stage rails at VSS, and the crossover step depends on the pull-down's residual.
+     - note
+     - The pull-down must hold VPW within 5 mV of VSS against the 1 uA load.
+     - existing: ``amp`` row ``amp_vout_low`` on ``bbg_amp``; planned: ``crossover``
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. Each of its five cases holds for the plan as written. None of the blocks involved (the mode sequencer, the SIGN latch, the VLOW selector, the ``ends`` bench, the detector) is built yet, so no simulation of the project's own circuits could show them. Each case became a rule in the block requirements (``doc/blocks.rst``) and a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Reset from code -16 with CLK stopped. The sequencer keeps M5 open until CP1 has lifted VPW above -50 mV, but CP1 has no clock, so only the island's leakage moves VPW (35 us at 1 uA, far longer on a cold island).
+     - serious
+     - A clamp in the isolated p-well lifts VPW without a clock, and M5 closes from a static detector (rule 1).
+     - planned: ``reset_no_clock``
+   * - 2
+     - Start-up in forward bias. The SIGN latch runs from VDDAUX, which exists only while clocks run, so it wakes in either state, and no edge corrects it before M5 is needed.
+     - serious
+     - The latch is written again at every bank swap, CP1 starts only after two writes, and M5 is held on in reset by a static path (rule 2).
+     - planned: ``forward_start``, ``reverse_start``
+   * - 3
+     - The cross-coupled VLOW selector near VPW = 0 V. Each device has only abs(VPW) of gate drive, so with switching charge flowing into VLOW, VLOW rises above VPW until the isolated well's junctions conduct.
+     - serious
+     - The selector gates are driven at full swing from a comparison of VPW with VSS (rule 3).
+     - planned: ``transfer`` at codes -4 to +2, ``reset_no_clock``, ``forward_start``
+   * - 4
+     - ``ends`` holds each code for about 0.8 us, so it passes only if VPW is preset near the ideal value. A dead generator preset to -0.400 V drifts only 12.5 mV under the 1 uA load and passes ``error_0v6``.
+     - serious
+     - ``ends`` starts from reset at the corner runs and the 0.6 V run, and reads the error only after the settle limit and three agreeing bank-cycle means (rule 4).
+     - planned: ``ends``
+   * - 5
+     - Reverse to forward. The loop aims at -25 mV and M5 closes above -50 mV, a margin of 25 mV against a 30 mV error allowance, so a part within specification may never close M5 and never reach +0.375 V.
+     - serious
+     - The detector threshold moves to -150 mV, taken from VREF, with 50 mV allowed for its error (rule 5).
+     - planned: ``step`` with mismatch, the detector's own bench
+
+Review of the rules
+-------------------
+
+The rules were given, with the specification only, to a reviewer who worked concrete cases through them. The reviewer ran small ngspice decks of single devices with the kit's lv models at the three corners and modelled the budget and the pump with short scripts. Its findings, and the fix taken for each, are below. The rules in ``doc/blocks.rst`` are the fixed ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - Rule
+     - Failing case
+     - Severity
+     - Fix taken
+     - How it was found
+   * - 1
+     - With its gate at VSS the clamp's lower NMOS has VGS = abs(VPW) and works in weak inversion. Two 10 um devices leave VPW at -0.190 V (ss) after 20 us, and a width that would work at ss leaks about 200 uA into VPW at ff.
+     - fatal
+     - In reset the lower gate is driven through a stacked driver to a static core level of about 0.5 V, so VGS runs from 0.9 V down to 0.5 V.
+     - simulated
+   * - 1
+     - If RST_N stopped CP1 directly, every reset from code -16 would rely on the clamp alone.
+     - serious
+     - RST_N acts through the sequencer, and CP1 stops only after the detector trips.
+     - reasoned
+   * - 1
+     - The driver of the clamp's lower gate was described by itself, and M5's gate had no driver during a clockless reset.
+     - note
+     - The driver is named as a stacked pair with a fixed gate level, and M5's gate is held at VLOW by a static path until the detector trips.
+     - reasoned
+   * - 2
+     - A single core PMOS pulling M5's gate to VDD sees 1.72 V across it in reverse bias at ff, code -16.
+     - fatal
+     - Two stacked PMOS, the lower one gated at a mid level.
+     - reasoned
+   * - 2
+     - VDDAUX came only from CP1's clocks, which stop in reset and forward bias, so the latch had no supply when it was first written. A latch that held M5 closed when CP1 started would pull VAMP below -0.3 V in about 0.3 us.
+     - serious
+     - VDDAUX is fed from a clock that runs whenever CLK runs and RST_N is high, CP1 is enabled only after two latch writes, and a ``reverse_start`` bench checks VAMP.
+     - reasoned
+   * - 2
+     - An initial condition on the latch is lost while VDDAUX is 0 V.
+     - note
+     - The bench forces the state as VDDAUX rises and prints which state it started from.
+     - reasoned
+   * - 3
+     - The full-swing drive exists only while VDDAUX does. An undriven cross-coupled pair with 0.5 uA into VLOW left VLOW 0.53 to 0.87 V above VPW at VPW = -0.1 V.
+     - serious
+     - A static path holds the selector in the clockless states, and the benches check that VLOW stays below the lower rail plus 0.3 V.
+     - simulated
+   * - 3
+     - A core-gated NMOS with its source at VLOW = -0.4 V and its gate at 1.32 V sees 1.72 V.
+     - serious
+     - The comparator runs in the VLOW to VDDAUX domain with PMOS inputs and hysteresis larger than the 5 mV ripple.
+     - reasoned
+   * - 4
+     - With a cap of 16 bank cycles the 30 short runs could spend 897 us, 149.5 core-minutes against 90.
+     - serious
+     - Only the three corner runs and the 0.6 V run start from reset. The 20 Monte Carlo seeds start each code from the nominal settled state and run a fixed four bank cycles per code. The worst case is about 419 us, 70 core-minutes.
+     - modelled
+   * - 4
+     - Two successive bank-cycle means can agree at an overshoot peak, 60.6 mV away from the final value.
+     - serious
+     - Comparison starts only after the 5 us settle limit and needs three successive agreeing means.
+     - modelled
+   * - 4
+     - A stretch row that does not settle would have no figure.
+     - note
+     - Such a run is a failed run of that row, printed with its last mean.
+     - reasoned
+   * - 5
+     - Holding VAMP at VDD while VPW is still -0.400 V puts 1.72 V across M5 at ff.
+     - fatal
+     - The hold is dropped. The threshold moves to -150 mV instead, which the loop passes while aiming at code -1 whatever its offset. M5 then sees at most 1.52 V when it closes.
+     - reasoned
+   * - 5
+     - CP1 needs 2.0 to 2.9 us to bring VPW from -0.400 V to -0.050 V, leaving about 2 us of the 5 us settle row.
+     - serious
+     - The -150 mV threshold shortens the wait to about 1.1 us.
+     - modelled
+   * - 5
+     - A threshold set by a device ratio in weak inversion moves from 39 mV to 66 mV over temperature.
+     - note
+     - The threshold is taken from VREF by a capacitor ratio and tested at the 0.6 V row.
+     - reasoned
+
+The cases that held include the clamp's middle node before reset (at most 1.40 V on the upper device), the clamp's off leakage at ff 125 C (3.0 nA per um), a driven selector holding VLOW within 1.44 mV of VPW at ss with 1 uA, and M5 at 0.6 V sinking the 1 uA load at +0.375 V.

@@ -1,0 +1,1 @@
+"""Layout helpers for the IHP SG13G2 kit: PCells, contacts, vias, rails, ties and matched pairs."""

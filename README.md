@@ -1,0 +1,46 @@
+# jinzu
+
+jinzu sizes and places analog blocks on IHP SG13G2. Its first design is `bbg`, a forward/reverse body bias generator for the isolated p-well of a small digital island. The generator runs from the island's own supply and drives the p-well from -0.400 V to +0.375 V in 25 mV steps, built from `sg13_lv_nmos`, `sg13_lv_pmos` and `cap_cmim` only. The architecture follows *A Forward/Reverse Body Bias Generator with Wide Supply-Range down to Threshold Voltage* (sections 2.1 to 2.3.5), with the changes described in `doc/`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist from source, and the views |
+| `make test` | runs pytest, then `signoff run signoff/bbg.toml` whole |
+
+Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. `.ci/run` installs what they need and calls `make test`.
+
+## Tools the project needs
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off of the generator: DRC, LVS, extraction, the specification over corners and mismatch, and the planted faults, configured in `signoff/bbg.toml` |
+| KLayout | layout generators in `layout/` and the placer, run as `klayout -zz -r` with the kit's PCells |
+| ngspice | benches in `benches/`, with the kit's models |
+| Magic and Netgen | called by `signoff` for extraction and LVS |
+| Python 3.11 with the `klayout` module, NumPy and pytest | the `jinzu` package and its tests |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints, and the generator is not signed off.
+
+## The jinzu command
+
+| Command | State |
+|---|---|
+| `jinzu place pair --pattern ABBA --dummies 2 --guard` | built |
+| `jinzu check bbg` | built (placement check) |
+| `jinzu lut`, `jinzu size amp`, `jinzu size adder`, `jinzu size pump`, `jinzu mismatch amp`, `jinzu place caps` | not built; each exits with status 2 and has a row in `signoff/pending` |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `jinzu/` | the Python package |
+| `specs/bbg.toml` | sizing and placement inputs |
+| `design/` | SPICE schematic of every cell |
+| `layout/` | KLayout Python generators, one per cell |
+| `benches/` | ngspice testbenches |
+| `signoff/` | `bbg.toml`, the specification `bbg.limits.toml` (a copy of the locked table, never edited) and `pending` |
+| `views/` | symbol, LEF and Verilog-A model (not generated yet) |
+| `doc/` | design notes, the design review table and studies |
+| `tests/` | pytest, `cases/`, `fixtures/` and `faults/` |
