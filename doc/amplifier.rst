@@ -43,7 +43,7 @@ INP      input      non-inverting input, tied to VBIAS
 INN      input      inverting input, tied to the summing node X
 VAMP     output     amplifier output, reaches VPW through M5 or CP1
 CMP      analog     first-stage output, the Miller node for CC
-RST_N    input      reset, active low; pulls VAMP to VSS
+RST_N    input      reset, active low, pulls VAMP to VSS
 =======  =========  ==========================================================
 
 Bias
@@ -51,7 +51,7 @@ Bias
 
 IBIAS flows into the diode XMB1 (2u/4u), which XMB2 mirrors into the PMOS
 diode XMB3. XMB4 mirrors that current into XMB5, a diode-connected NMOS of
-exactly the unit size of the input pair (w=4u l=4.8u). VBIAS is therefore
+exactly the unit size of the input pair (w=6u l=7.2u). VBIAS is therefore
 the gate voltage at which one unit carries IBIAS, and every NMOS in the
 amplifier whose gate sits at VBIAS, with its source on VSS, carries IBIAS
 times its number of units. The bias draws three times IBIAS from its supply
@@ -62,7 +62,7 @@ Input stage
 
 Each side of the pair is two units in parallel (XM1A and XM1B on INN, XM2A
 and XM2B on INP), so each side carries 2 x IBIAS when INN equals VBIAS. The
-loads XM3A, XM3B (diode) and XM4A, XM4B are PMOS units of w=4u l=2u.
+loads XM3A, XM3B (diode) and XM4A, XM4B are PMOS units of w=6u l=3u.
 
 The pair has no tail source. INP is held at VBIAS and the loop holds INN
 within the offset of VBIAS, so the common-mode input never moves and the
@@ -71,26 +71,34 @@ rejection here and would cap the current of each side at the tail current.
 Without it, a large input step raises the INN side current exponentially
 rather than steering a fixed current, which the sink path below relies on,
 and the sources need no headroom (D1 sits at 0.39 V at ss_cold_low in run
-S2).
+S1).
+
+The two INN units load X with 0.48 pF (``cgg`` in run S1 at tt), which the
+adder's noise gain must allow for. This capacitance limits the size of the
+pair unit (see Sizing history).
 
 Output stage and the class-AB sink
 ----------------------------------
 
-XMP (w=36u l=2u, nine load units) is driven from CMP and sources current
-into VAMP. XMN (w=16u l=2u) sinks current and is driven from D5, not from
-CMP. The current into D5 is built as follows:
+XMP (w=44u l=2u ng=11) is driven from CMP and sources current into VAMP.
+XMN (w=14u l=2u ng=7) sinks current and is driven from D5, not from CMP. The
+current into D5 is built as follows:
 
-* XM5 (w=8u l=2u, the width of one load side) copies the INN side current.
-* XMS (w=6u l=4.8u, 1.5 units, gate on INP) removes three quarters of the
-  INP side current.
+* XM5 (w=12u l=3u ng=4, the width of one load side) copies the INN side
+  current.
+* XMS (w=12u l=9.6u ng=2, 1.5 units in fingers of the unit's 6 um width,
+  gate on INP) removes three quarters of the INP side current.
 * The difference, 0.5 x IBIAS at balance, flows into the diode XM6
-  (w=1u l=2u), which XMN mirrors with a ratio of 16.
+  (w=1u l=2u), which XMN mirrors with a ratio of 14.
 
-At balance XMN therefore carries about 8 x IBIAS and XMP the same less the
-1 uA load. When X rises, the INN side current grows and XMN sinks many
-times its quiescent current. When X falls, the INN side current drops below
-three quarters of the INP side current, XM6 turns off, XMN turns off, and M2
-pulls CMP towards VSS so that XMP sources with its full gate drive.
+By the unit ratios XMN carries 7 x IBIAS at balance and XMP the same less
+the 1 uA load. The mirror errors roughly double both (see Currents), and the
+width of XMP is chosen for the current it actually carries, so that its
+current per square and its VSG stay close to those of the load. When X
+rises, the INN side current grows and XMN sinks many times its quiescent
+current. When X falls, the INN side current drops below three quarters of
+the INP side current, XM6 turns off, XMN turns off, and M2 pulls CMP towards
+VSS so that XMP sources with its full gate drive.
 
 Reset
 -----
@@ -112,7 +120,7 @@ sets X = VBIAS + (VAMP - VDD/2) through a 1e9 H inductor, which closes the
 loop at DC with VAMP at mid-supply. The AC drive enters X through 1 F. The
 deck then changes parameters with ``alterparam`` and ``reset`` for the
 held-output, free-output and reset cases. It probes ports only, as a run on
-the extracted netlists requires. No layout existed to run it on them yet.
+the extracted netlists requires.
 
 =====================  ======  ===============================================
 Figure                 Unit    Condition
@@ -133,110 +141,137 @@ Figure                 Unit    Condition
 Runs
 ----
 
-Every figure below names one of these runs. All are on the schematics;
-no layout existed when they were made.
+Every figure below names one of these runs. E1, S1 and S2 are on the
+present sizes. H1 to H3 are on earlier or candidate sizes and are quoted
+under Sizing history only.
 
 ====  ========================================================================
 Run   What was run
 ====  ========================================================================
-S1    ``signoff sim signoff/bbg.toml amp --schematic --corner C`` for C in
-      tt, ss_cold_low and ff_hot_high
-S2    ngspice ``op`` of the same closed-loop circuit with the device
-      quantities ``ids``, ``gm``, ``gds``, ``vth`` and ``cgg`` and the
-      inner node voltages printed, at tt and at the MOS corners and
-      temperatures of ss_cold_low and ff_hot_high, and of the two
-      held-output cases at tt; device quantities can't be read on an
-      extracted netlist, so this probe is kept out of the testbench
-S3    ``signoff sim CONFIG amp --schematic --samples 200`` at all three
-      corners, where CONFIG is ``signoff/bbg.toml`` plus a row on
-      ``amp.offset_mv`` and one on ``amp.iq_ua`` with ``samples = 200``;
-      200 mismatch samples a corner with signoff's fixed seed
-S4    ngspice ``op`` of one ``sg13_lv_pmos`` w=4u l=2u at VSD = 0.6 V and
+E1    ``signoff run signoff/bbg.toml`` from the project's root: the ``amp``
+      bench on the extracted netlists of ``bbg_bias`` and ``bbg_amp`` at tt,
+      ss_cold_low and ff_hot_high, the row ``amp_offset_mismatch`` with 100
+      mismatch samples at tt and signoff's fixed seeds, and the cell areas
+S1    ngspice ``op`` of the bench's closed-loop circuit on the schematics
+      with the device quantities ``ids``, ``gm``, ``gds``, ``vth`` and
+      ``cgg`` and the inner node voltages printed, at tt and at the MOS
+      corners and temperatures of ss_cold_low and ff_hot_high, and of the
+      two held-output cases at tt. Device quantities can't be read on an
+      extracted netlist, so this probe is kept out of the testbench.
+S2    ngspice ``op`` of one ``sg13_lv_pmos`` w=4u l=2u at VSD = 0.6 V and
       VSG = 0.8 V and 1.2 V, and of one ``sg13_lv_nmos`` w=4u l=0.13u at
       VGS = 1.2 V and VDS = 1 mV, at tt and 27 C
-S5    S1 and S3 on a copy of the schematics with the w=8u l=9.6u unit
-      described under Limitations, outside the tree
+H1    ``signoff sim CONFIG amp --schematic --samples 200`` at all three
+      corners on the earlier sizes, where CONFIG is ``signoff/bbg.toml``
+      plus a row on ``amp.offset_mv`` and one on ``amp.iq_ua`` with
+      ``samples = 200``
+H2    ``signoff sim CONFIG amp --schematic --samples 100`` at tt on the
+      schematics with each candidate's sizes, and the same bench at
+      ff_hot_high where a figure there is quoted
+H3    the nominal corners and H1 on a copy of the schematics, outside the
+      tree, with a pair unit of w=8u l=9.6u and the earlier load
 ====  ========================================================================
 
 Results
 -------
 
-Schematic figures from run S1.
+Figures from run E1 on the extracted netlists. In the same run,
+``amp_offset_mismatch`` gives a mean of +0.08 mV and a sigma of 0.68 mV over
+100 samples at tt, so mean less and plus three sigma are -1.95 mV and
++2.11 mV against the limits of -3 and +3 mV. The cell areas are 220.3 um2
+for ``bbg_bias`` and 2307.8 um2 for ``bbg_amp``.
 
 =====================  ======  =======  ===========  ===========
 Figure                 Unit    tt       ss_cold_low  ff_hot_high
 =====================  ======  =======  ===========  ===========
-``gain_db``            dB      63.43    61.72        63.41
-``offset_mv``          mV      -0.170   +0.782       -0.781
-``fc_khz``             kHz     458.2    429.7        382.1
-``pm_deg``             deg     69.2     71.8         67.9
-``iq_ua``              uA      21.29    10.96        26.11
+``gain_db``            dB      65.60    63.33        65.63
+``offset_mv``          mV      +0.052   +0.613       -0.343
+``fc_khz``             kHz     448.8    428.9        374.0
+``pm_deg``             deg     63.5     65.7         62.7
+``iq_ua``              uA      21.92    12.51        26.12
 ``ibias_ua``           uA      3.24     2.93         3.36
-``isink_ua``           uA      119.0    124.8        93.4
-``isource_ua``         uA      461.7    206.1        504.8
-``vout_low_mv``        mV      1.14     0.90         1.79
-``vout_high_drop_mv``  mV      0.78     0.95         1.64
+``isink_ua``           uA      110.5    118.0        86.4
+``isource_ua``         uA      564.8    252.0        618.1
+``vout_low_mv``        mV      1.26     0.99         2.00
+``vout_high_drop_mv``  mV      0.64     0.78         1.28
 ``reset_mv``           mV      0.158    0.295        0.179
 =====================  ======  =======  ===========  ===========
 
 Design calculation
 ------------------
 
-The hand figures are for tt. Small-signal quantities (gm, gds, VT) are read
-from the operating point of run S2, and the figures they predict are
-compared with runs S1 and S3, which measure them by other means.
+The hand figures are for tt unless a corner is named. Small-signal
+quantities (gm, gds, VT, cgg) are read from the operating point of run S1,
+and the figures they predict are compared with run E1, which measures them
+by other means. At tt, S1 on the schematics and E1 on the extracted
+netlists give the same offset (0.052 mV) and ``iq_ua`` (21.92 uA).
 
 Currents
 ~~~~~~~~
 
 The ideal unit ratios give the design intent. The corrected column adds, to
 each mirror, the error from its unequal drain voltages, (1 + dVDS x gds/ID)
-with gds/ID averaged over the two devices, and for XMS the 8.4 mV lower
-threshold of its 6 um wide channel against the 4 um unit (both from S2).
+with gds/ID averaged over the two devices, and the threshold differences
+read from S1 times gm/ID. XM5's 3 um fingers have a threshold 1.0 mV lower
+than the 6u/3u load unit, XMS's 9.6 um channel 5.2 mV lower than the
+7.2 um unit, and XMN 3.0 mV lower than XM6.
 
 =========================  =====  =========  =============  ============
-Branch                     Ratio  Ideal, uA  Corrected, uA  S2 at tt, uA
+Branch                     Ratio  Ideal, uA  Corrected, uA  S1 at tt, uA
 =========================  =====  =========  =============  ============
 XMB2 and XMB3              1      1.00       1.11           1.11
 XMB4 and XMB5 (VBIAS)      1      1.00       1.12           1.12
-pair, each side            2      2.00       2.62           2.64
-XM5, copy of the INN side  2      2.00       2.68           2.69
-XMS                        1.5    1.50       1.95           1.95
-XM6 (XM5 less XMS)         0.5    0.50       0.72           0.74
-XMN                        8      8.0        13.7           14.3
-XMP (XMN less 1 uA)        7      7.0        12.7           13.3
+pair, each side            2      2.00       2.60           2.61
+XM5, copy of the INN side  2      2.00       2.67           2.76
+XMS                        1.5    1.50       1.87           1.87
+XM6 (XM5 less XMS)         0.5    0.50       0.81           0.89
+XMN                        7      7.0        13.2           14.9
+XMP (XMN less 1 uA)        6      6.0        12.2           13.9
 =========================  =====  =========  =============  ============
 
 The amplifier's supply current is the pair, XM5 and XMP. The ideal ratios
-give 13.0 uA and the corrected ones 20.7 uA, against ``iq_ua`` = 21.3 uA in
-run S1 at tt. The ideal figure is 39 % low because XM6 carries the
-difference of XM5 and XMS. Each mirror error of 1 to 17 % in those two
-branches becomes a 47 % error in XM6, and the 21 % drain-voltage error of
-the XMN mirror adds to it. The corrected figure is within 3 %. The bias draws
-1 + 1.11 + 1.12 = 3.23 uA by hand against 3.24 uA (S1, tt).
+give 12.0 uA and the corrected ones 20.0 uA, against ``iq_ua`` = 21.92 uA in
+run E1 at tt. The ideal figure is 45 % low because XM6 carries the
+difference of XM5 and XMS, so a mirror error of a few percent in either
+becomes a large error in XM6, and XMN's drain sits 0.28 V above XM6's. The
+corrected figure is 9 % low. Most of that comes from XM5, whose diode
+partner runs at VSD = 0.45 V, close to saturation, where the averaged gds/ID
+underestimates the error. XM5's 3 % error becomes 10 % in XM6. The bias
+draws 1 + 1.11 + 1.12 = 3.23 uA by hand against 3.24 uA (E1, tt).
 
-The budget is 30 uA. Run S1 gives 26.1 uA at ff_hot_high, the highest
-corner. Run S3 gives a mismatch sigma of 1.10, 0.92 and 0.94 uA at tt,
-ss_cold_low and ff_hot_high, and a largest sample of 29.3 uA at
-ff_hot_high. The same difference that makes the quiescent current hard to
-predict makes it sensitive to mismatch of XM5, XMS and XM6.
+The budget is 30 uA. Run E1 gives 26.1 uA at ff_hot_high, the highest
+corner. Over its 100 samples at tt, ``iq_ua`` has a sigma of 0.92 uA and a
+largest sample of 24.4 uA (read from the sample logs of E1).
 
 Offset
 ~~~~~~
 
-The systematic offset comes from the drain voltages of the two load
-transistors. XMP runs at 0.74 uA per square against 0.66 uA per square in
-the load, so CMP sits 8.7 mV (hand, from the PMOS gm/ID of 13.4 /V) below
-D1, against 8.2 mV in S2. M4 then sources and M2 sinks different currents,
-8.2 mV x 2 x (0.084 + 0.350) uS = 7.1 nA, which the pair cancels with
-7.1 nA / 42.1 uS = 0.17 mV at the input. Run S1 gives -0.170 mV at tt.
+The systematic offset comes from the drain voltages of the two load sides.
+CMP sits one VSG of XMP below VDD and D1 one VSG of the load. With gm/ID
+constant, the two differ by ln(J_P / J_L) / (gm/ID), where J_P and J_L are
+the currents per square of XMP (22 squares) and of a load unit (2 squares),
+and gm/ID is the load's. M4 then sources and M2 sinks different currents,
+dV x (gds2 + gds4), which the pair cancels with an input offset of that
+current divided by gm1, the gm of one side. At ff_hot_high the reset switch
+XMR1 (w=1u l=0.13u) leaks 7.65 nA into CMP (S1), which the pair must also
+cancel. At the other corners it leaks less than 0.03 nA.
 
-At the extremes the same mechanism is larger. XMP's current comes from the
-difference XM5 - XMS and changes much more than the load current across the
-corners (4.9, 13.3 and 17.3 uA against 1.01, 1.32 and 1.45 uA per load unit
-at ss_cold_low, tt and ff_hot_high, S2). CMP then sits 32 mV above D1 at
-ss_cold_low and 26 mV below it at ff_hot_high (S2), and run S1 gives
-+0.78 and -0.78 mV.
+=========================  =========  ===========  ===========
+Quantity                   tt         ss_cold_low  ff_hot_high
+=========================  =========  ===========  ===========
+J_P, uA per square (S1)    0.633      0.289        0.785
+J_L, uA per square (S1)    0.654      0.507        0.719
+gm/ID of the load (S1)     13.4 /V    17.2 /V      10.8 /V
+V(CMP) - V(D1), hand       +2.4 mV    +32.7 mV     -8.2 mV
+V(CMP) - V(D1), S1         +2.9 mV    +28.8 mV     -6.4 mV
+gds2 + gds4, both units    0.741 uS   0.918 uS     0.617 uS
+gm1                        42.1 uS    43.7 uS      33.8 uS
+offset, hand               +0.042 mV  +0.688 mV    -0.376 mV
+``offset_mv``, E1          +0.052 mV  +0.613 mV    -0.343 mV
+=========================  =========  ===========  ===========
+
+Without the XMR1 leakage the ff_hot_high figure would be -0.150 mV, less
+than half of E1's, so that leakage sets the offset at the hot corner.
 
 The random offset follows from the kit's ngspice mismatch parameters for the
 low-voltage MOS devices: ``delvto_mm`` = 3.9 mV um for the NMOS and 2.2 mV um
@@ -246,40 +281,43 @@ factor the same way, and ``dw_mm`` = 4 nm and ``dl_mm`` = 2 nm vary each
 device's width and length. A side of two units has 1/sqrt(2) of a unit's
 sigma, and the difference of two sides has sqrt(2) of a side's, so the pair
 of sides has the sigma of one unit. The load is referred to the input by
-gm3/gm1 = 17.7 uS / 21.1 uS = 0.84 per unit (S2).
+gm3/gm1 = 17.5 uS / 21.1 uS = 0.83 per unit (S1).
 
 ====================================  ========  ========  ============
 Contribution                          W L, um2  Unit, mV  At input, mV
 ====================================  ========  ========  ============
-pair, NMOS 4u/4.8u, 2 a side          19.2      0.890     0.890
-load, PMOS 4u/2u, 2 a side            8         0.778     0.654
-current factor, W and L, both sides   see text  see text  0.151
-output stage                          see text  see text  0.105
+pair, NMOS 6u/7.2u, 2 a side          43.2      0.593     0.593
+load, PMOS 6u/3u, 2 a side            18        0.519     0.431
+current factor, W and L, both sides   see text  see text  0.100
+output stage                          see text  see text  0.069
 ====================================  ========  ========  ============
 
-The current-factor terms are (dI/I) / (gm/ID) with gm/ID = 16.0 /V for the
-pair. The output stage term is the XMN current error of about 6 %
-(0.87 uA, from XM5, XMS and the 1u/2u XM6) divided by the gm of XMP and by
-the first-stage gain gm1 / (gds2 + gds4) = 48. The sum in quadrature is
-sigma(Vos) = 1.12 mV. Run S3 gives 1.11, 1.06 and 1.17 mV at tt,
-ss_cold_low and ff_hot_high.
+The current-factor terms are (dI/I) / (gm/ID) with gm/ID = 16.1 /V for the
+pair. dI/I is 0.105 % for a pair unit and 0.122 % for a load unit, giving
+0.065 mV and 0.076 mV. The output stage term is the XMN current error of
+5.0 % (0.74 uA) divided by the gm of XMP (190 uS) and by the first-stage
+gain gm1 / (gds2 + gds4) = 57. That error is 2.5 % from XM5 against the
+load and XMS against the unit, carried into XM6, and 4.3 % from the 1u/2u
+XM6 against XMN. The sum in quadrature is sigma(Vos) = 0.74 mV. Run E1
+gives 0.68 mV at tt. With 100 samples the simulated sigma is itself
+uncertain by about 7 %.
 
 The target is sigma(Vos) = 1 mV, so that three sigma through the noise gain
-of 3 stays within the 9 mV mismatch budget at VPW. The present sizes miss
-it by 11 % (hand) and 6 to 17 % (S3), which gives 10.1 mV at VPW by hand.
-The pair is the larger term, and its unit is fixed by XMB5.
+of 3 stays within the 9 mV mismatch budget at VPW. The present sizes give
+6.7 mV at VPW by hand and 6.1 mV from E1.
 
 Gain, crossover and phase margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With X driving INN alone, the INN side delivers gm1 vx to CMP through the
-mirror, where gm1 = 42.1 uS is the gm of one side (S2). The sink path
-delivers K gm1 vx directly to VAMP, with
+mirror. The sink path delivers K gm1 vx directly to VAMP, with
 
-K = (gm5 / gm3) x gmn / (gm6 + gds at D5) = 1.02 x 216.3 / 13.1 = 16.9.
+K = (gm5 / gm3) x gmn / (gm6 + gds at D5),
 
-XMN's gate is not driven from VAMP or CMP, so only XMP's gm takes part in
-the output pole. Neglecting the poles at D1 and D5, the open-loop gain is
+where gm3 is the gm of the diode side (two units) and the gds at D5 is that
+of XM5, XMS and XM6. At tt this is 1.05 x 212.2 / 14.5 = 15.4. XMN's gate is
+not driven from VAMP or CMP, so only XMP's gm takes part in the output pole.
+Neglecting the poles at D1 and D5, the open-loop gain is
 
 A(s) = -(gm1 / (s CC)) (1 + s (K - 1) CC / gmp) / (1 + s CL / gmp)
 
@@ -287,73 +325,112 @@ above the dominant pole, and at DC
 
 A0 = (gm1 / G2) (gmp / G1 + K)
 
-with G1 = gds2 + gds4 = 0.87 uS at CMP and G2 = gds(XMP) + gds(XMN) =
-5.94 uS at VAMP.
+with G1 = gds2 + gds4 at CMP and G2 = gds(XMP) + gds(XMN) at VAMP. The D1
+pole lies at the diode side's gm3 over the gate capacitance of XM3A, XM3B,
+XM4A, XM4B and XM5 (0.76 pF at tt in S1), and its phase lag at fc is listed
+separately.
 
-==========================================  ========  ============
-Quantity                                    Hand      S1 at tt
-==========================================  ========  ============
-A0                                          63.6 dB   63.4 dB
-fu = gm1 / (2 pi CC)                        2.23 MHz  not measured
-output pole gmp / (2 pi CL)                 273 kHz   not measured
-feed-forward zero gmp / (2 pi (K - 1) CC)   574 kHz   not measured
-fc, where the gain is 3                     480 kHz   458 kHz
-phase margin at fc                          69.5 deg  69.2 deg
-==========================================  ========  ============
+==========================================  ========  ===========  ===========
+Quantity                                    tt        ss_cold_low  ff_hot_high
+==========================================  ========  ===========  ===========
+gmp (S1)                                    190 uS    134 uS       183 uS
+G2 (S1)                                     5.88 uS   4.69 uS      5.29 uS
+K                                           15.4      15.7         14.8
+A0, hand                                    65.8 dB   63.6 dB      66.0 dB
+``gain_db``, E1                             65.6 dB   63.3 dB      65.6 dB
+fu = gm1 / (2 pi CC)                        2.23 MHz  2.32 MHz     1.79 MHz
+output pole gmp / (2 pi CL)                 303 kHz   214 kHz      291 kHz
+feed-forward zero gmp / (2 pi (K - 1) CC)   703 kHz   485 kHz      703 kHz
+fc, where the gain is 3, hand               481 kHz   452 kHz      404 kHz
+``fc_khz``, E1                              449 kHz   429 kHz      374 kHz
+phase margin at fc, hand                    66.6 deg  68.3 deg     65.7 deg
+lag of the D1 pole at fc                    3.8 deg   3.5 deg      3.5 deg
+phase margin less the D1 lag, hand          62.8 deg  64.8 deg     62.2 deg
+``pm_deg``, E1                              63.5 deg  65.7 deg     62.7 deg
+==========================================  ========  ===========  ===========
 
-The simple estimate fc = gm1 / (2 pi 3 CC) = 745 kHz is 63 % above the
-simulation, and taking the output pole as (gmp + gmn) / (2 pi CL) = 617 kHz
-without the zero gives a phase margin of 40 deg. Both fail because the
-output pole, set by XMP alone, lies below the crossover and the feed-forward
-zero through XMN restores the phase there. The full expression is within
-5 % of fc and 0.3 deg of the phase margin. The omitted poles at D1
-(about 14 MHz with about 0.39 pF) and D5 (about 9.5 MHz with about 0.22 pF),
-estimated from the S2 gate capacitances, each cost less than 3 deg at fc.
+The hand fc is 5 to 8 % above E1, and the phase margin with the D1 lag is
+within 1 deg. The simple estimate fc = gm1 / (2 pi 3 CC) = 745 kHz at tt is
+66 % above E1. Taking the output pole as (gmp + gmn) / (2 pi CL) = 641 kHz
+without the zero gives fc = 560 kHz and a phase margin of 49 deg, 14 deg
+below E1. Both miss because the output
+pole, set by XMP alone, lies below the crossover and the feed-forward zero
+through XMN restores the phase there. The D5 pole (13 MHz at tt with
+0.18 pF) acts on the feed-forward path only and costs less than 2.1 deg.
 
 Output currents and swing
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With X 100 mV above VBIAS, the pair unit rises from 1.32 uA by a factor of
-3.9 in the EKV interpolation, taking the inversion coefficient 1.6 from the
-gm/ID of 16.0 /V and a slope factor of 1.3. XM5 then carries 10.5 uA, XMS
-keeps 1.95 uA, XM6 carries 8.5 uA and XMN 16 x 8.5 x 1.04 = 141 uA. Run S1
-gives ``isink_ua`` = 119 uA at tt. The 18 % difference comes from the
-pair, which rises by a factor of 3.47 rather than 3.9 in S2 (4.58 uA), and
-from XMS, which rises to 2.11 uA as D5 climbs to 0.52 V. The slope factor
-of 1.3 is assumed, not read from the kit.
+With X 100 mV above VBIAS, the pair unit rises from 1.31 uA by a factor of
+3.95 in the EKV interpolation, taking the inversion coefficient 1.57 from the
+gm/ID of 16.1 /V and a slope factor of 1.3. XM5 then carries 10.9 uA (the
+quiescent ratio of 1.057 to its side), XMS keeps 1.87 uA, XM6 carries
+9.06 uA, and XMN 14 x 9.06 x 1.03 = 131 uA, where the last factor is the
+3 mV threshold difference and the 67 mV drain difference between XM6 and
+XMN in the held-output case of S1. Run E1 gives ``isink_ua`` = 110.5 uA at tt, 16 % below the hand figure.
+Most of the difference comes from the pair, which rises by a factor of 3.50
+rather than 3.95 in the held-output case of S1. The slope factor of 1.3 is
+assumed, not read from the kit. At ff_hot_high E1 gives 86.4 uA.
 
-With X 100 mV below VBIAS, XM6 is off and CMP falls to 8.8 mV (S2), so XMP
+With X 100 mV below VBIAS, XM6 is off and CMP falls to 8.3 mV (S1), so XMP
 has VSG = 1.19 V. A square law with mobility reduction,
 ID = (kp / 2)(W / L) Vov^2 / (1 + theta Vov), fitted to the two points of
-run S4 (16.8 uA and 52.1 uA for the 4u/2u unit, VT = 0.351 V), gives
-kp = 101 uA/V2 and theta = 0.46 /V, and 460 uA for XMP. Run S1 gives
-``isource_ua`` = 462 uA at tt. At ss_cold_low the drive falls with VDD
-(206 uA), and at ff_hot_high it rises to 505 uA.
+run S2 (16.8 uA and 52.1 uA for the 4u/2u unit, VT = 0.351 V), gives
+kp = 101 uA/V2 and theta = 0.465 /V, and 564 uA for XMP (W / L = 22). Run E1
+gives ``isource_ua`` = 564.8 uA at tt. At ss_cold_low the drive falls with
+VDD (252 uA), and at ff_hot_high it rises to 618 uA.
 
 With 1 uA drawn out of VAMP, XMP is in its linear region with
-R = (1 + theta Vov) / (kp (W / L) Vov) = 905 ohm, so VDD - VAMP is
-0.91 mV by hand against 0.78 mV (S1, tt). The pull-down case has XMN in its
-linear region with 1 uA into VAMP, and ``vout_low_mv`` is 1.14 mV at tt and
-1.79 mV at ff_hot_high (S1).
+R = (1 + theta Vov) / (kp (W / L) Vov) = 746 ohm, so VDD - VAMP is
+0.75 mV by hand against 0.64 mV (E1, tt). The pull-down case has XMN in its
+linear region with 1 uA into VAMP, and ``vout_low_mv`` is 1.26 mV at tt and
+2.00 mV at ff_hot_high (E1).
 
-In reset, XMR3 alone holds VAMP. Run S4 gives it 158 ohm at VGS = 1.2 V,
-so 1 uA leaves 0.158 mV, and ``reset_mv`` is 0.158 mV (S1, tt). At
+In reset, XMR3 alone holds VAMP. Run S2 gives it 158 ohm at VGS = 1.2 V,
+so 1 uA leaves 0.158 mV, and ``reset_mv`` is 0.158 mV (E1, tt). At
 ss_cold_low, with 0.9 V of gate drive, it is 0.295 mV.
+
+Sizing history
+--------------
+
+The earlier sizes (pair and XMB5 unit w=4u l=4.8u, load unit w=4u l=2u) gave
+sigma(Vos) of 1.11, 1.06 and 1.17 mV at tt, ss_cold_low and ff_hot_high
+(H1), above the 1 mV target. The candidates scale the pair unit (with XMB5)
+or the load unit, or both, in area at the same W/L. All figures below are
+sigma(Vos) at tt.
+
+=====================================  =========  ====  ============================
+Candidate                              Sigma, mV  Run   Note
+=====================================  =========  ====  ============================
+load 4 x area                          1.03       H2    above the target
+pair 1.56 x, load 4 x                  0.85       H2    ``pm_deg`` 63 at ff_hot_high
+pair 2.25 x                            0.94       H2
+pair 4 x (w=8u l=9.6u), earlier load   0.78       H3    about 0.85 pF on X
+pair 2.25 x, load 2.25 x               0.79       H2    chosen
+=====================================  =========  ====  ============================
+
+The chosen sizes give almost the lowest sigma of the candidates while the
+INN units load X with 0.48 pF, against about 0.85 pF for the fourfold pair.
+That capacitance raises the adder's noise gain. The larger load and XM5
+put 0.76 pF on D1, so the D1 pole costs 3.5 to 3.8 deg at fc.
+
+Two other devices followed. A version of XMS with w=9u l=7.2u ng=2, in
+4.5 um fingers, carried visibly less current per width than the unit and
+raised ``iq_ua`` at ff_hot_high to 31.3 uA (H2). XMS now has fingers of the
+unit's 6 um width. XMP was widened to w=44u so that its current per square
+sits close to the load's (0.633 against 0.654 uA per square at tt, S1),
+which keeps the systematic offset small.
 
 Limitations
 -----------
 
-The mismatch offset is above its target at every corner (1.06 to 1.17 mV
-against 1 mV, S3). A unit of w=8u l=9.6u in place of w=4u l=4.8u, in the
-four pair transistors, in XMB5 and in XMS (then w=12u l=9.6u), keeps the
-unit ratios and divides the pair's term by 2. The hand sum is then 0.81 mV.
-Run S5 gave a sigma of 0.78, 0.74 and 0.85 mV at tt, ss_cold_low and
-ff_hot_high, and every ``amp`` row met at the three corners, the closest
-being ``offset_mv`` = +0.91 mV at ss_cold_low. The gate capacitance on X
-grows fourfold, from about 0.21 pF to about 0.85 pF (four times the S2
-``cgg`` of the two INN units), which the adder's noise gain must allow
-for.
-
 The quiescent current is set by a difference of two mirror currents, so it
-is 1.6 times the ideal ratios and has less than 1 uA of margin to 30 uA in
-the worst mismatch sample at ff_hot_high (S3).
+is 1.8 times the ideal ratios and sensitive to mismatch of XM5, XMS and XM6.
+Run E1 leaves 3.9 uA of margin to 30 uA at ff_hot_high, and no mismatch run
+of ``iq_ua`` at ff_hot_high has been made on the present sizes.
+
+``isink_ua`` at ff_hot_high is 86.4 uA against its limit of 80 uA (E1), the
+closest of the drive figures.
+
+The offset at ff_hot_high is set mostly by the leakage of XMR1 into CMP,
+which the hand calculation reads from S1 rather than deriving.

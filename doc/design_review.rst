@@ -1,10 +1,10 @@
 Design review
 =============
 
-The generator's plan was reviewed before any design work, and again by reading the plan and the specification. Each finding below states the case that fails, the fix that was taken, and the bench or run that covers it. A cover marked *planned* does not exist yet, and the finding has a row in ``signoff/pending``.
+The generator's plan was examined twice before design work. The first pass hunted three kinds of failure (ordinary operation, limits and mode changes, and the budgets) with cases worked from the kit's numbers and a few small ngspice decks of single devices and switches. The second pass read the plan and the specification and simulated nothing. Each finding below states the case that fails, the fix that was taken, and the bench or run that covers it. A cover marked *planned* does not exist yet, and the finding has a row in ``signoff/pending``.
 
-First review
-------------
+First pass
+----------
 
 .. list-table::
    :header-rows: 1
@@ -71,10 +71,10 @@ First review
      - The pull-down must hold VPW within 5 mV of VSS against the 1 uA load.
      - existing: ``amp`` row ``amp_vout_low`` on ``bbg_amp``; planned: ``crossover``
 
-Second review
--------------
+Second pass
+-----------
 
-The second review read the plan and the specification and simulated nothing. Each of its five cases holds for the plan as written. None of the blocks involved (the mode sequencer, the SIGN latch, the VLOW selector, the ``ends`` bench, the detector) is built yet, so no simulation of the project's own circuits could show them. Each case became a rule in the block requirements (``doc/blocks.rst``) and a row in ``signoff/pending``.
+Each of the second pass's five cases holds for the plan as written. None of the blocks involved (the mode sequencer, the SIGN latch, the VLOW selector, the ``ends`` bench, the detector) is built yet, so no simulation of the project's own circuits could show them. Each case became a rule in *Block requirements* and a row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ The second review read the plan and the specification and simulated nothing. Eac
 Review of the rules
 -------------------
 
-The rules were given, with the specification only, to a reviewer who worked concrete cases through them. The reviewer ran small ngspice decks of single devices with the kit's lv models at the three corners and modelled the budget and the pump with short scripts. Its findings, and the fix taken for each, are below. The rules in ``doc/blocks.rst`` are the fixed ones.
+The rules were handed, with the specification only, to a separate review that worked concrete cases through them. It ran small ngspice decks of single devices with the kit's lv models at the three corners and modelled the budget and the pump with short scripts. Its findings, and the fix taken for each, are below. The rules in *Block requirements* are the fixed ones.
 
 .. list-table::
    :header-rows: 1

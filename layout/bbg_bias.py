@@ -5,7 +5,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from jinzu.layout import kit, schematic
-from jinzu.layout.route import Tracks, label
+from jinzu.layout.route import Tracks, write_cell
 
 CELL = "bbg_bias"
 GAP = 0.40
@@ -92,13 +92,5 @@ wires = {
     devices["XMB1"].drain: tracks.segment("nmos_drain", devices["XMB1"].drain),
     devices["XMB5"].drain: tracks.segment("nmos_drain", devices["XMB5"].drain),
 }
-if set(wires) != set(ports):
-    raise RuntimeError(f"labels {sorted(wires)} differ from the ports {sorted(ports)}")
-for net, wire in wires.items():
-    label(top, wire, net)
-
 output = globals().get("output") or os.path.join(ROOT, "build", "gds", f"{CELL}.gds")
-os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
-layout.write(output)
-box = top.dbbox()
-print(f"{CELL}: {box.width():.2f} x {box.height():.2f} um = {box.area():.1f} um2, written to {output}")
+write_cell(layout, top, wires, ports, output)

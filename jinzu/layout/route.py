@@ -1,3 +1,5 @@
+import os
+
 import klayout.db as db
 
 from jinzu.layout import kit
@@ -98,3 +100,15 @@ def label(cell, box, net, metal=2, length=0.6):
     end = db.DBox(box.left, box.bottom, min(box.right, box.left + length), box.top)
     kit.rect(cell, kit.METAL[metal], end.left, end.bottom, end.right, end.top)
     kit.pin(cell, end, net, metal)
+
+
+def write_cell(layout, top, wires, ports, output):
+    if set(wires) != set(ports):
+        raise RuntimeError(f"labels {sorted(wires)} differ from the ports {sorted(ports)}")
+    for net, wire in wires.items():
+        label(top, wire, net)
+
+    os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
+    layout.write(output)
+    box = top.dbbox()
+    print(f"{top.name}: {box.width():.2f} x {box.height():.2f} um = {box.area():.1f} um2, written to {output}")
