@@ -1,5 +1,5 @@
 # make       builds every layout and netlist from source
-# make test  runs pytest, then signoff run signoff/bbg.toml whole
+# make test  runs pytest and the own checks, then signoff run signoff/bbg.toml whole
 
 PYTHON ?= python3
 KLAYOUT ?= klayout
@@ -17,7 +17,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 PAIR_GDS := $(PAIRS:%=build/gds/bbg_amp__pair_%.gds)
 JINZU_SOURCES := $(wildcard jinzu/*.py jinzu/*/*.py)
 
-.PHONY: all layouts views test pytest signoff clean
+.PHONY: all layouts views test pytest check signoff clean
 
 all: layouts views
 
@@ -35,10 +35,14 @@ build/gds/bbg_amp__pair_%.gds: $(JINZU_SOURCES) specs/bbg.toml
 # no view is generated yet: symbol, LEF and Verilog-A model are pending
 views:
 
-test: pytest signoff
+test: pytest check signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# own checks that signoff does not make: placement and antenna
+check: layouts
+	$(PYTHON) -m jinzu check bbg
 
 signoff: layouts
 	$(SIGNOFF) run signoff/bbg.toml

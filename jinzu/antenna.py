@@ -19,6 +19,8 @@ KIT = "ihp-sg13g2"
 DRC_FOLDER = Path("libs.tech/klayout/tech/drc")
 RUNNER = DRC_FOLDER / "run_drc.py"
 DECK = DRC_FOLDER / "rule_decks/antenna.drc"
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
 CELL_NAME = re.compile(r"[A-Za-z0-9_][A-Za-z0-9_.-]*")
 
 # a failure condition only: the kit deck takes about 4 s on each bbg cell
@@ -63,7 +65,6 @@ class RunError(Exception):
 @dataclass
 class Kit:
     command: list
-    deck: Path
 
 
 @dataclass
@@ -212,7 +213,7 @@ def find_kit(pdk_root=None):
             raise KitError(f"{needed} not found")
     if shutil.which("klayout") is None:
         raise KitError("klayout is not on PATH, and the kit runner calls it")
-    return Kit([sys.executable, str(runner)], deck)
+    return Kit([sys.executable, str(runner)])
 
 
 # layout
@@ -230,6 +231,12 @@ def read_top(path, cell):
         raise RunError(f"cell {cell} is {'not found' if top is None else 'not a top cell'} in {path}")
     if top.bbox().empty():
         raise RunError(f"cell {cell} in {path} is empty")
+
+    def region(layer):
+        index = layout.find_layer(*layer)
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
+
+    return (region(GATPOLY) & region(ACTIV)).merged().count()
 
 
 # runner
@@ -251,7 +258,10 @@ def run_deck(kit, path, cell, run_dir, timeout):
         try:
             code = process.wait(timeout=timeout)
         except subprocess.TimeoutExpired:
-            os.killpg(process.pid, signal.SIGKILL)
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
             process.wait()
             raise RunError(f"runner timed out after {timeout} s (output in {log})") from None
 
@@ -426,7 +436,7 @@ def check(config_path, cells=None, run_root="build/check/antenna", kit=None, tim
 
 
 def check_cell(report, kit, path, cell, run_dir, timeout):
-    read_top(path, cell)
+    gates = read_top(path, cell)
     code, database = run_deck(kit, path.resolve(), cell, run_dir.resolve(), timeout)
     result = read_database(database)
     if result.top != cell:
@@ -434,6 +444,9 @@ def check_cell(report, kit, path, cell, run_dir, timeout):
     if result.violations:
         report.add(cell, False, describe(result, cell), result.violations)
     elif code != 0:
-        raise RunError(f"runner exited with {code}, but {database} lists no violation{last_words(run_dir / 'runner.out')}")
-    else:
+        raise RunError(f"runner exited with {code}, but {database} lists no violation"
+                       f"{last_words(run_dir / 'runner.out')}")
+    elif gates:
         report.add(cell, True, "0 violations", 0)
+    else:
+        report.add(cell, True, "0 violations (no gate, GatPoly over Activ, in the layout)", 0)

@@ -116,7 +116,8 @@ def run(tmp_path, capsys):
     def call(*cells):
         parser = argparse.ArgumentParser()
         check.add_arguments(parser)
-        args = parser.parse_args([*cells, "--gds", str(tmp_path / "gds"), "--spec", str(tmp_path / "bbg.toml")])
+        args = parser.parse_args([*cells, "--gds", str(tmp_path / "gds"), "--spec", str(tmp_path / "bbg.toml"),
+                                  "--only", "placement"])
         code = check.run(args)
         return code, capsys.readouterr().out.splitlines()
     return call
@@ -422,7 +423,7 @@ def test_command_defaults(tmp_path):
     (tmp_path / "specs").mkdir()
     write_spec(tmp_path / "specs" / "bbg.toml", [Entry("input")])
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    command = [sys.executable, "-m", "jinzu", "check", "bbg"]
+    command = [sys.executable, "-m", "jinzu", "check", "bbg", "--only", "placement"]
     passed = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert passed.returncode == 0, passed.stdout + passed.stderr
     assert passed.stdout.splitlines()[-1].startswith("placement check passed")

@@ -7,7 +7,7 @@ jinzu sizes and places analog blocks on IHP SG13G2. Its first design is `bbg`, a
 | Command | What it does |
 |---|---|
 | `make` | builds every layout and netlist from source, and the views |
-| `make test` | runs pytest, then `signoff run signoff/bbg.toml` whole |
+| `make test` | runs pytest and `jinzu check bbg`, then `signoff run signoff/bbg.toml` whole |
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. `.ci/run` installs what they need and calls `make test`.
 
@@ -28,7 +28,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 | Command | State |
 |---|---|
 | `jinzu place pair --pattern ABBA --dummies 2 --guard` | built |
-| `jinzu check bbg` | built (placement check) |
+| `jinzu check bbg` | built: the placement check and the antenna check; the device voltage check and the prediction score are not built |
 | `jinzu lut`, `jinzu size amp`, `jinzu size adder`, `jinzu size pump`, `jinzu mismatch amp`, `jinzu place caps` | not built; each exits with status 2 and has a row in `signoff/pending` |
 
 ## Repository
