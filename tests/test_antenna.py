@@ -11,15 +11,10 @@ import klayout.db as db
 import pytest
 
 from jinzu import antenna, check, placement
+from jinzu.layout.kit import ACTIV, CONT, GATPOLY, METAL1, METAL2, VIA1
 
 ROOT = Path(__file__).resolve().parents[1]
 
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
 
 # a 0.13 um by 0.15 um gate whose poly runs up to one contact on a field pad, in dbu (0.001 um)
 GATE_SHAPES = [

@@ -126,20 +126,20 @@ def cuts(cell, spec, box, size, space):
     return nx * ny
 
 
-def via1(cell, x, y):
+def via(cell, cut, lower, upper, x, y):
     half = VIA_SIZE / 2
     pad = VIA_PAD / 2
-    rect(cell, VIA1, x - half, y - half, x + half, y + half)
-    rect(cell, METAL1, x - pad, y - pad, x + pad, y + pad)
-    rect(cell, METAL2, x - pad, y - pad, x + pad, y + pad)
+    rect(cell, cut, x - half, y - half, x + half, y + half)
+    rect(cell, lower, x - pad, y - pad, x + pad, y + pad)
+    rect(cell, upper, x - pad, y - pad, x + pad, y + pad)
+
+
+def via1(cell, x, y):
+    via(cell, VIA1, METAL1, METAL2, x, y)
 
 
 def via2(cell, x, y):
-    half = VIA_SIZE / 2
-    pad = VIA_PAD / 2
-    rect(cell, VIA2, x - half, y - half, x + half, y + half)
-    rect(cell, METAL2, x - pad, y - pad, x + pad, y + pad)
-    rect(cell, METAL3, x - pad, y - pad, x + pad, y + pad)
+    via(cell, VIA2, METAL2, METAL3, x, y)
 
 
 def track(cell, x0, x1, y, metal=2):
