@@ -32,4 +32,4 @@ A static detector, a block of its own, reports when VPW has passed -150 mV. Its 
 The ``ends`` bench
 ------------------
 
-At the three corner runs and the 0.6 V run, ``ends`` starts from reset. Each code is held until three successive bank-cycle means (800 ns each) of VPW agree within 1 mV, counting only after the 5 us settle limit, for at most 16 bank cycles. A code that has not settled by then is a failed run. A stretch row that fails this way is printed with its last mean. The 20 Monte Carlo seeds start each code from the nominal settled state and run a fixed four bank cycles per code. The budget is then about 419 simulated microseconds, 70 core-minutes at the target rate of 10 core-seconds per simulated microsecond.
+At the three corner runs and the 0.6 V run, ``ends`` starts from reset. Each code is held until three successive bank-cycle means (800 ns each) of VPW agree within 1 mV, counting only after the 5 us settle limit, for at most 16 bank cycles. A code that has not settled by then is a failed run. A stretch row that fails this way is printed with its last mean. The 20 Monte Carlo seeds start each code from the nominal settled state and run a fixed four bank cycles per code. The budget is then about 419 simulated microseconds, 70 core-minutes at the target rate of 10 core-seconds per simulated microsecond. That figure comes from the first-order settling model of the review of these rules (*Design review*, section *Review of the rules*) and has not been measured.

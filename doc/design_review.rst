@@ -114,7 +114,7 @@ Each of the second pass's five cases holds for the plan as written. None of the 
 Review of the rules
 -------------------
 
-The rules were handed, with the specification only, to a separate review that worked concrete cases through them. It ran small ngspice decks of single devices with the kit's lv models at the three corners and modelled the budget and the pump with short scripts. Its findings, and the fix taken for each, are below. The rules in *Block requirements* are the fixed ones.
+The rules were handed, with the specification only, to a separate review that worked concrete cases through them. It ran small ngspice decks of one or two devices with the kit's lv models (L = 0.13 um) at the three corners: a stacked clamp, its middle node, a cross-coupled and a driven VLOW selector, and M5 at 0.6 V. The budget, the settling and the pump's charge sharing were modelled with short scripts. Every figure in the table below comes from those decks and scripts, which were run outside the repository and are not kept, or from arithmetic on the stated values. Its findings, and the fix taken for each, are below. The rules in *Block requirements* are the fixed ones.
 
 .. list-table::
    :header-rows: 1

@@ -4,12 +4,13 @@ import shutil
 import signal
 import subprocess
 import sys
-import tomllib
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
+
+from jinzu import tomlfile
 
 from jinzu.placement import count, um
 
@@ -151,12 +152,7 @@ def figure(value):
 
 def read_cells(path):
     path = Path(path)
-    if not path.is_file():
-        raise ConfigError(f"{path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise ConfigError(f"{path} cannot be read: {error}") from error
+    data = tomlfile.load(path, ConfigError)
 
     library = data.get("library")
     if not isinstance(library, dict):

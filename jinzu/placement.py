@@ -1,10 +1,11 @@
 import re
-import tomllib
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
 import klayout.db as db
+
+from jinzu import tomlfile
 
 ROLE_KEY = 1
 ROLE_TEXT = re.compile(r"jinzu role=(A|B|dummy)")
@@ -111,12 +112,7 @@ def um(value):
 
 def read_spec(path):
     path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"{path} not found")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SpecError(f"{path} cannot be read: {error}") from error
+    data = tomlfile.load(path, SpecError)
 
     entries = data.get("pair")
     if not entries:

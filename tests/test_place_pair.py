@@ -47,13 +47,21 @@ def test_unknown_pair_refused(tmp_path, capsys):
     assert "nothere" in one_line_error(capsys)
 
 
-def test_garbled_spec_refused(tmp_path, capsys):
+@pytest.mark.parametrize("content", [b"[[pair]\ncell = \n", bytes(range(128, 256))])
+def test_garbled_spec_refused(content, tmp_path, capsys):
     spec = tmp_path / "bad.toml"
-    spec.write_text("[[pair]\ncell = \n")
+    spec.write_bytes(content)
     code = main(["place", "pair", "--spec", str(spec), "--cell", "bbg_amp", "--pair", "input",
                  "--output", str(tmp_path / "p.gds")])
     assert code == 2
-    one_line_error(capsys)
+    assert "cannot be read" in one_line_error(capsys)
+
+
+def test_missing_spec_refused(tmp_path, capsys):
+    code = main(["place", "pair", "--spec", str(tmp_path / "gone.toml"), "--cell", "bbg_amp", "--pair", "input",
+                 "--output", str(tmp_path / "p.gds")])
+    assert code == 2
+    assert "gone.toml not found" in one_line_error(capsys)
 
 
 def test_instances_must_match_pattern(tmp_path, capsys):

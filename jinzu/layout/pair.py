@@ -1,8 +1,8 @@
-import tomllib
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from jinzu import tomlfile
 from jinzu.layout import kit
 
 UNIT_GAP = 0.30
@@ -83,13 +83,7 @@ class PairRequest:
 
 
 def request_from_spec(path, cell, name):
-    try:
-        with open(path, "rb") as handle:
-            spec = tomllib.load(handle)
-    except FileNotFoundError:
-        raise PairError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PairError(f"{path}: {error}") from None
+    spec = tomlfile.load(path, PairError)
     pairs = spec.get("pair")
     if not isinstance(pairs, list):
         raise PairError(f"{path}: no [[pair]] list")
