@@ -220,7 +220,7 @@ def guard_ring(cell, kind, inner):
     return outer
 
 
-def _boxes(cell, spec):
+def boxes(cell, spec):
     index = cell.layout().find_layer(*spec)
     if index is None:
         return []
@@ -234,7 +234,7 @@ def _boxes(cell, spec):
 
 
 def activ_box(cell):
-    return max(_boxes(cell, ACTIV), key=lambda b: b.area())
+    return max(boxes(cell, ACTIV), key=lambda b: b.area())
 
 
 class Mos:
@@ -258,8 +258,8 @@ class Mos:
         if role is not None:
             self.instance.set_property(ROLE_KEY, f"jinzu role={role}")
         self.activ = activ.transformed(trans)
-        self.gates = sorted((b.transformed(trans) for b in _boxes(self.pcell, GATPOLY)), key=lambda b: b.left)
-        self.strips = sorted((b.transformed(trans) for b in _boxes(self.pcell, METAL1)), key=lambda b: b.left)
+        self.gates = sorted((b.transformed(trans) for b in boxes(self.pcell, GATPOLY)), key=lambda b: b.left)
+        self.strips = sorted((b.transformed(trans) for b in boxes(self.pcell, METAL1)), key=lambda b: b.left)
         if len(self.gates) != int(ng) or len(self.strips) != int(ng) + 1:
             raise RuntimeError(f"{model} w={w} l={l} ng={ng}: the PCell drew "
                                f"{len(self.gates)} gates and {len(self.strips)} strips")

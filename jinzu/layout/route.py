@@ -66,14 +66,17 @@ class Tracks:
                 raise RouteError(f"risers of {net} and {other_net} at x={x:.3f} and {other_x:.3f} collide")
         self.risers.append((net, x, low, high))
 
-    def riser(self, net, x, levels):
-        ys = [self.y(level) for level in levels]
+    def riser(self, net, x, levels, pads=()):
+        """Metal3 at x through the levels, with a Via2 on each and on the Metal2 pads drawn at the heights in pads."""
+        ys = [self.y(level) for level in levels] + list(pads)
         low, high = min(ys), max(ys)
         self.keep_out(net, x, low, high)
         kit.riser(self.cell, x, low - kit.VIA_PAD / 2, high + kit.VIA_PAD / 2)
         for level in levels:
             kit.via2(self.cell, x, self.y(level))
             self.reach(level, net, x)
+        for y in pads:
+            kit.via2(self.cell, x, y)
 
     def draw(self):
         by_level = {}
@@ -103,10 +106,12 @@ def label(cell, box, net, metal=2, length=0.6):
 
 
 def write_cell(layout, top, wires, ports, output):
+    """Label each port on its wire, a box on Metal2 or a (box, metal) pair, and write the layout."""
     if set(wires) != set(ports):
         raise RuntimeError(f"labels {sorted(wires)} differ from the ports {sorted(ports)}")
     for net, wire in wires.items():
-        label(top, wire, net)
+        box, metal = wire if isinstance(wire, tuple) else (wire, 2)
+        label(top, box, net, metal)
 
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     layout.write(output)

@@ -1,0 +1,310 @@
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from jinzu.layout import kit
+from jinzu.layout.gates import PITCH, RAILS, column
+from jinzu.layout.route import MIN_LENGTH, SPACE, RouteError, Tracks
+
+TRACK_PITCH = kit.TRACK + SPACE
+END_COLUMNS = 2
+
+# a row's Activ, implants and wells stay this far from the next row's
+ROW_GAP = 0.30
+
+# Metal2 between the Via1 and Via2 of a rail strap, long enough for the Metal2 area rule
+RAIL_PAD = (0.50, kit.VIA_PAD)
+
+
+@dataclass
+class Slot:
+    """A gate cell in a row, from its first column."""
+
+    gate: object
+    cell: object
+    column: int
+
+
+@dataclass
+class Row:
+    slots: list = field(default_factory=list)
+    columns: int = 0
+    y: float = 0.0
+
+
+@dataclass
+class Terminal:
+    net: str
+    row: int
+    column: int
+    y: float
+
+
+def split(gates, rows):
+    """Cut the gates, in netlist order, into rows of about equal width; a top-level instance stays whole."""
+    groups = []
+    for gate, cell in gates:
+        head = gate.name.split("/", 1)[0]
+        if not groups or groups[-1][0] != head:
+            groups.append((head, []))
+        groups[-1][1].append((gate, cell))
+    if rows < 1 or rows > len(groups):
+        raise RouteError(f"{rows} rows for {len(groups)} top-level instances")
+
+    # cut after the group whose end comes nearest each share of the total width
+    ends = []
+    done = 0
+    for _, members in groups:
+        done += sum(cell.columns for _, cell in members)
+        ends.append(done)
+    cuts = []
+    for k in range(1, rows):
+        share = done * k / rows
+        after = min(range(len(groups) - 1), key=lambda i: abs(ends[i] - share))
+        cuts.append(after + 1)
+    if len(set(cuts)) != len(cuts) or cuts != sorted(cuts):
+        raise RouteError(f"{rows} rows leave one empty")
+    bounds = [0] + cuts + [len(groups)]
+    return [[member for _, members in groups[a:b] for member in members] for a, b in zip(bounds, bounds[1:])]
+
+
+def place(gates, library, rows=1):
+    """Gate cells in rows, each row closed by rail cells at both ends and padded to the widest row."""
+    drawn = [(gate, library.get(gate)) for gate in gates]
+    placed = []
+    for members in split(drawn, rows):
+        row = Row()
+        row.columns = END_COLUMNS
+        for gate, cell in members:
+            row.slots.append(Slot(gate, cell, row.columns))
+            row.columns += cell.columns
+        placed.append(row)
+    width = max(row.columns for row in placed) + END_COLUMNS
+    for row in placed:
+        row.slots.insert(0, Slot(None, library.end(END_COLUMNS, "left"), 0))
+        row.slots.append(Slot(None, library.end(width - row.columns, "right"), row.columns))
+        row.columns = width
+    return placed
+
+
+def terminals(rows):
+    """Every signal pin by row and column, with its height in the row."""
+    found = []
+    for index, row in enumerate(rows):
+        taken = {}
+        for slot in row.slots:
+            for pin in slot.cell.pins:
+                net = slot.gate.nets[pin.port]
+                offset = pin.x / PITCH - 0.5
+                if abs(offset - round(offset)) > 1e-6:
+                    raise RouteError(f"{slot.gate.name}.{pin.port} at x={pin.x:.3f} is off the column grid")
+                where = slot.column + round(offset)
+                if where in taken:
+                    raise RouteError(f"row {index} column {where}: pins of {taken[where]} and {net}")
+                taken[where] = net
+                found.append(Terminal(net, index, where, pin.y))
+    return found
+
+
+def extent(low, high):
+    """Metal2 that a segment from column low to column high draws, as Tracks draws it."""
+    left = column(low) - kit.VIA_PAD / 2
+    right = column(high) + kit.VIA_PAD / 2
+    if right - left < MIN_LENGTH:
+        middle = (left + right) / 2
+        left = kit.snap_down(middle - MIN_LENGTH / 2)
+        right = left + MIN_LENGTH
+    return left, right
+
+
+def assign(spans, below):
+    """Left-edge track assignment, lowest track first.
+
+    spans maps each net to its (low, high) columns; below holds (lower, upper) pairs where the
+    lower net's riser and the upper net's riser meet in one column. A net goes on a track only
+    once every net that must pass under it sits on a lower track.
+    """
+    lower = {net: set() for net in spans}
+    for low_net, high_net in below:
+        if low_net not in spans or high_net not in spans:
+            raise RouteError(f"constraint between {low_net} and {high_net}, which have no segment here")
+        lower[high_net].add(low_net)
+    order = sorted(spans, key=lambda net: (spans[net][0], spans[net][1], net))
+    track = {}
+    level = 0
+    while len(track) < len(spans):
+        end = None
+        for net in order:
+            if net in track or any(track.get(other, level) >= level for other in lower[net]):
+                continue
+            left, right = extent(*spans[net])
+            if end is not None and left - end < SPACE - 1e-6:
+                continue
+            track[net] = level
+            end = right
+        if end is None:
+            stuck = sorted(net for net in spans if net not in track)
+            raise RouteError(f"no track order exists for {', '.join(stuck[:6])}: their columns cross in a cycle")
+        level += 1
+    return track
+
+
+@dataclass
+class Plan:
+    """Channel routes of every net: one channel above each row, Metal2 tracks and Metal3 risers."""
+
+    rows: list
+    nets: dict
+    climbs: dict
+    tracks: list
+    counts: list
+
+
+def plan(rows, ports=()):
+    pins = terminals(rows)
+    nets = {}
+    for terminal in pins:
+        nets.setdefault(terminal.net, []).append(terminal)
+    for port in ports:
+        if port not in RAILS and port not in nets:
+            raise RouteError(f"port {port} reaches no pin")
+    occupant = {(t.row, t.column): t.net for t in pins}
+
+    # a net on several rows climbs from each of its rows to the next, best in a column of its own pins
+    width = max(row.columns for row in rows)
+    climbs = {}
+    below = [set() for _ in rows]
+    for net, members in nets.items():
+        used = sorted({t.row for t in members})
+        for bottom, top in zip(used, used[1:]):
+            x, other, last = _climb(net, members, bottom, top, occupant, width)
+            climbs.setdefault(net, []).append((x, bottom, top))
+            if other is not None:
+                below[bottom].add((other, net))
+
+            # the rows it crosses are taken in that column for the climbs still to come
+            for r in range(bottom + 1, last):
+                occupant[(r, x)] = net
+
+    # each channel carries the nets with pins on the row under it, and the climbs that start or land in it
+    spans = [dict() for _ in rows]
+    for net, members in nets.items():
+        for terminal in members:
+            _stretch(spans[terminal.row], net, terminal.column)
+        for x, bottom, top in climbs.get(net, []):
+            _stretch(spans[bottom], net, x)
+            _stretch(spans[top], net, x)
+    tracks = [assign(spans[r], below[r]) for r in range(len(rows))]
+    counts = [1 + max(t.values()) if t else 0 for t in tracks]
+    return Plan(rows, nets, climbs, tracks, counts)
+
+
+def _climb(net, members, bottom, top, occupant, width):
+    """Column of the Metal3 from the net's track over row bottom up to row top, the net whose riser it
+    stands on, and the row past the last one it crosses.
+
+    A column of the net's own pin on row top lets the climb end on that pin; any other column must
+    be free on row top as well, and the end columns are kept for the rail straps. Rows between must be free, and on row bottom another net's pin
+    only means that net's track must lie lower.
+    """
+    feet = sorted(t.column for t in members if t.row == bottom)
+    middle = feet[len(feet) // 2]
+    own = {t.column for t in members if t.row == top}
+    best = None
+    for x in range(END_COLUMNS, width - END_COLUMNS):
+        last = top if x in own else top + 1
+        if any(occupant.get((r, x), net) != net for r in range(bottom + 1, last)):
+            continue
+        other = occupant.get((bottom, x), net)
+        cost = (other != net, x not in own, abs(x - middle))
+        if best is None or cost < best[0]:
+            best = (cost, x, None if other == net else other, last)
+    if best is None:
+        raise RouteError(f"{net}: no column is clear from row {bottom} up to row {top}")
+    return best[1:]
+
+
+def _stretch(spans, net, x):
+    low, high = spans.get(net, (x, x))
+    spans[net] = (min(low, x), max(high, x))
+
+
+def _m2_extent(cell):
+    index = cell.layout().find_layer(*kit.METAL2)
+    box = cell.dbbox_per_layer(index) if index is not None else db.DBox()
+    return box
+
+
+def draw(top, plan, frame):
+    """Place the rows under their channels and draw tracks, risers, climbs and the rail straps."""
+    rows = plan.rows
+    cells = {id(slot.cell): slot.cell for row in rows for slot in row.slots}
+    m2 = db.DBox()
+    for cell in cells.values():
+        m2 += _m2_extent(cell.cell)
+    if m2.empty():
+        m2 = db.DBox(0, frame.pin, 0, frame.pin)
+
+    # rows and channels bottom up
+    levels = {}
+    y = 0.0
+    for index, row in enumerate(rows):
+        row.y = y
+        base = kit.snap_up(y + max(m2.top, frame.vdd + RAIL_PAD[1] / 2) + SPACE + kit.TRACK / 2)
+        for k in range(plan.counts[index]):
+            levels[(index, k)] = base + k * TRACK_PITCH
+        roof = base + (plan.counts[index] - 1) * TRACK_PITCH + kit.TRACK / 2 + SPACE - m2.bottom
+        wells = y + frame.well_top + ROW_GAP + kit.TAP_WIDTH / 2 + kit.PSD_OVER_TAP
+        y = kit.snap_up(max(roof, wells))
+    for row in rows:
+        for slot in row.slots:
+            top.insert(db.DCellInstArray(slot.cell.cell.cell_index(), db.DTrans(slot.column * PITCH, row.y)))
+
+    tracks = Tracks(top, levels)
+    for net, members in plan.nets.items():
+        climbs = plan.climbs.get(net, [])
+        for t in members:
+            if any(x == t.column and bottom <= t.row <= top_row for x, bottom, top_row in climbs):
+                continue
+            tracks.riser(net, column(t.column), [(t.row, plan.tracks[t.row][net])], [rows[t.row].y + t.y])
+        for x, bottom, top_row in climbs:
+            pads = [rows[t.row].y + t.y for t in members if t.column == x and bottom <= t.row <= top_row]
+            ends = [(bottom, plan.tracks[bottom][net]), (top_row, plan.tracks[top_row][net])]
+            tracks.riser(net, column(x), ends, pads)
+    tracks.draw()
+
+    straps = _straps(top, rows, frame, tracks)
+    return tracks, straps
+
+
+def _straps(top, rows, frame, tracks):
+    """Metal3 at both ends of the rows joining each rail of every row."""
+    width = rows[0].columns
+    places = {"VSS": (0, width - 1), "VDD": (1, width - 2)}
+    straps = {}
+    for net, columns in places.items():
+        ys = [row.y + frame.rail(net) for row in rows]
+        low, high = min(ys), max(ys)
+        if high - low < MIN_LENGTH:
+            high = low + MIN_LENGTH
+        for k in columns:
+            x = column(k)
+            tracks.keep_out(net, x, low, high)
+            for y in ys:
+                kit.via1(top, x, y)
+                kit.rect(top, kit.METAL2, x - RAIL_PAD[0] / 2, y - RAIL_PAD[1] / 2, x + RAIL_PAD[0] / 2, y + RAIL_PAD[1] / 2)
+                kit.via2(top, x, y)
+            straps.setdefault(net, kit.riser(top, x, low - kit.VIA_PAD / 2, high + kit.VIA_PAD / 2))
+    return straps
+
+
+def wires(plan, tracks, straps, ports):
+    """The wire of each port for its label: a rail strap, or the port's track in its lowest channel."""
+    found = {}
+    for port in ports:
+        if port in RAILS:
+            found[port] = (straps[port], 3)
+            continue
+        channel = min(r for r in range(len(plan.rows)) if port in plan.tracks[r])
+        found[port] = tracks.segment((channel, plan.tracks[channel][port]), port)
+    return found
