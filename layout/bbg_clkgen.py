@@ -20,7 +20,7 @@ top = layout.create_cell(CELL)
 frame = Frame.fit(gates)
 library = Library(layout, CELL, frame)
 
-rows = channel.place(gates, library, ROWS)
+rows = channel.place(channel.arrange(gates, library, ROWS, ports), library, ROWS)
 plan = channel.plan(rows, ports)
 tracks, straps = channel.draw(top, plan, frame)
 print(f"{CELL}: {len(gates)} gates in {len(rows)} rows of {rows[0].columns} columns, "

@@ -76,12 +76,19 @@ def test_port_without_pin_fails():
         channel.plan([row((2, {"A": 1.0}), (5, {"A": 1.0}))], ports=["VDD", "A", "Z"])
 
 
-def test_net_on_two_rows_climbs_in_a_clear_column():
-    bottom = row((2, {"A": 1.0}), (4, {"B": 1.0}), (8, {"B": 1.0}))
-    top = row((4, {"A": 1.0}), (6, {"A": 1.0}))
+def test_net_on_two_rows_climbs_on_its_own_pin_inside_its_tracks():
+    bottom = row((2, {"A": 1.0}), (4, {"B": 1.0}), (7, {"A": 1.0}), (8, {"B": 1.0}))
+    top = row((5, {"A": 1.0}), (9, {"A": 1.0}))
     plan = channel.plan([bottom, top])
-    assert plan.climbs["A"] == [(6, 0, 1)]
+    assert plan.climbs["A"] == [(5, 0, 1)]
     assert plan.tracks[0]["A"] == 0
+
+
+def test_climb_that_stretches_least_wins_over_its_own_pin():
+    bottom = row((2, {"A": 1.0}), (4, {"B": 1.0}), (6, {"A": 1.0}), (9, {"B": 1.0}))
+    top = row((4, {"A": 1.0}), (12, {"A": 1.0}))
+    plan = channel.plan([bottom, top])
+    assert plan.climbs["A"] == [(5, 0, 1)]
 
 
 def test_climb_over_another_pin_orders_the_tracks():
@@ -144,3 +151,59 @@ def test_split_into_too_many_rows_fails():
     cells = [(gate("X1"), GateCell(None, 2, [])), (gate("X2"), GateCell(None, 2, []))]
     with pytest.raises(RouteError, match="3 rows"):
         channel.split(cells, 3)
+
+
+class Library:
+    """Two-column inverters with A and Y pins, and empty rail cells."""
+
+    def get(self, gate):
+        return GateCell(None, 2, [Pin("A", column(0), 1.0), Pin("Y", column(1), 1.0)])
+
+    def end(self, columns, side):
+        return GateCell(None, columns, [])
+
+
+def chain(order):
+    return [gate(f"X{k}", A=f"n{k}", Y=f"n{k + 1}") for k in order]
+
+
+def tracks_of(gates, rows=1):
+    return sum(channel.plan(channel.place(gates, Library(), rows)).counts)
+
+
+def test_arrange_untangles_a_chain():
+    scrambled = chain([0, 5, 1, 4, 2, 3])
+    arranged = channel.arrange(scrambled, Library(), 1)
+    assert sorted(g.name for g in arranged) == sorted(g.name for g in scrambled)
+    assert tracks_of(arranged) < tracks_of(scrambled)
+    assert tracks_of(arranged) == 1
+
+
+def test_arrange_keeps_an_order_that_is_already_best():
+    straight = chain(range(6))
+    assert [g.name for g in channel.arrange(straight, Library(), 1)] == [g.name for g in straight]
+
+
+def test_snake_puts_the_cut_one_above_the_other():
+    rows = channel.place(chain(range(4)), Library(), 2)
+    first = [s for s in rows[0].slots if s.gate]
+    second = [s for s in rows[1].slots if s.gate]
+    assert [s.gate.name for s in first] == ["X0", "X1"]
+    assert [s.gate.name for s in second] == ["X3", "X2"]
+    assert first[-1].column == second[-1].column
+
+
+class Clashing(Library):
+    def get(self, gate):
+        return GateCell(None, 2, [Pin("A", column(0), 1.0), Pin("Y", column(0), 2.0)])
+
+
+def test_arrange_with_no_routable_order_fails():
+    with pytest.raises(RouteError, match="pins of"):
+        channel.arrange(chain(range(3)), Clashing(), 1)
+
+
+def test_lone_pin_is_routed_only_for_a_port():
+    placed = [row((2, {"A": 1.0}), (4, {"A": 1.0}), (6, {"B": 1.0}))]
+    assert sorted(channel.plan(placed).nets) == ["A"]
+    assert sorted(channel.plan(placed, ports=["A", "B"]).nets) == ["A", "B"]

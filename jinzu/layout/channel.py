@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -69,22 +70,94 @@ def split(gates, rows):
 
 
 def place(gates, library, rows=1):
-    """Gate cells in rows, each row closed by rail cells at both ends and padded to the widest row."""
+    """Gate cells in rows, each row closed by rail cells at both ends and padded to the widest row.
+
+    The rows run as a snake, every second one right to left from the right end, so that the
+    gates on either side of a cut sit one above the other.
+    """
     drawn = [(gate, library.get(gate)) for gate in gates]
+    cut = split(drawn, rows)
+    width = max(sum(cell.columns for _, cell in members) for members in cut) + 2 * END_COLUMNS
     placed = []
-    for members in split(drawn, rows):
-        row = Row()
-        row.columns = END_COLUMNS
+    for index, members in enumerate(cut):
+        used = sum(cell.columns for _, cell in members)
+        if index % 2:
+            members = members[::-1]
+            first = width - END_COLUMNS - used
+        else:
+            first = END_COLUMNS
+        row = Row(columns=width)
+        row.slots.append(Slot(None, library.end(first, "left"), 0))
+        where = first
         for gate, cell in members:
-            row.slots.append(Slot(gate, cell, row.columns))
-            row.columns += cell.columns
+            row.slots.append(Slot(gate, cell, where))
+            where += cell.columns
+        row.slots.append(Slot(None, library.end(width - where, "right"), where))
         placed.append(row)
-    width = max(row.columns for row in placed) + END_COLUMNS
-    for row in placed:
-        row.slots.insert(0, Slot(None, library.end(END_COLUMNS, "left"), 0))
-        row.slots.append(Slot(None, library.end(width - row.columns, "right"), row.columns))
-        row.columns = width
     return placed
+
+
+def arrange(gates, library, rows, ports=(), rounds=12, passes=2):
+    """Netlist order improved in two steps, each kept only where it saves tracks or track length.
+
+    First by barycentres: each top-level instance moves to the mean place of the other instances
+    on its nets, weighted by one over the nets' fanout. Then neighbouring instances swap, pass by
+    pass. An order that cannot be routed loses; with no order routed, the netlist order's error stands.
+    """
+    groups = []
+    for gate in gates:
+        head = gate.name.split("/", 1)[0]
+        if not groups or groups[-1][0] != head:
+            groups.append((head, []))
+        groups[-1][1].append(gate)
+
+    def score(order):
+        flat = [gate for _, members in order for gate in members]
+        try:
+            routes = plan(place(flat, library, rows), ports)
+        except RouteError as error:
+            return (math.inf, math.inf), order, error
+        return (sum(routes.counts), routes.length()), order, None
+
+    best = score(groups)
+    order = groups
+    for _ in range(rounds):
+        order = _barycentres(order)
+        trial = score(order)
+        if trial[0] < best[0]:
+            best = trial
+
+    for _ in range(passes):
+        for index in range(len(groups) - 1):
+            order = list(best[1])
+            order[index], order[index + 1] = order[index + 1], order[index]
+            trial = score(order)
+            if trial[0] < best[0]:
+                best = trial
+    if best[2] is not None:
+        raise best[2]
+    return [gate for _, members in best[1] for gate in members]
+
+
+def _barycentres(order):
+    places = {}
+    x = 0
+    for index, (_, members) in enumerate(order):
+        for net in {n for gate in members for n in gate.nets.values() if n not in RAILS}:
+            places.setdefault(net, []).append((index, x + len(members) / 2))
+        x += len(members)
+    keys = []
+    x = 0
+    for index, (_, members) in enumerate(order):
+        total = weight = 0.0
+        for net in {n for gate in members for n in gate.nets.values() if n not in RAILS}:
+            others = [place for owner, place in places[net] if owner != index]
+            if others:
+                total += sum(others) / len(others) / len(places[net])
+                weight += 1 / len(places[net])
+        keys.append((total / weight if weight else x + len(members) / 2, index))
+        x += len(members)
+    return [order[index] for _, index in sorted(keys)]
 
 
 def terminals(rows):
@@ -156,8 +229,13 @@ class Plan:
     rows: list
     nets: dict
     climbs: dict
+    spans: list
     tracks: list
     counts: list
+
+    def length(self):
+        """Columns spanned by all the tracks."""
+        return sum(high - low for spans in self.spans for low, high in spans.values())
 
 
 def plan(rows, ports=()):
@@ -165,10 +243,11 @@ def plan(rows, ports=()):
     nets = {}
     for terminal in pins:
         nets.setdefault(terminal.net, []).append(terminal)
+    nets = {net: members for net, members in nets.items() if len(members) > 1 or net in ports}
     for port in ports:
         if port not in RAILS and port not in nets:
             raise RouteError(f"port {port} reaches no pin")
-    occupant = {(t.row, t.column): t.net for t in pins}
+    occupant = {(t.row, t.column): t.net for t in pins if t.net in nets}
 
     # a net on several rows climbs from each of its rows to the next, best in a column of its own pins
     width = max(row.columns for row in rows)
@@ -196,7 +275,7 @@ def plan(rows, ports=()):
             _stretch(spans[top], net, x)
     tracks = [assign(spans[r], below[r]) for r in range(len(rows))]
     counts = [1 + max(t.values()) if t else 0 for t in tracks]
-    return Plan(rows, nets, climbs, tracks, counts)
+    return Plan(rows, nets, climbs, spans, tracks, counts)
 
 
 def _climb(net, members, bottom, top, occupant, width):
@@ -204,19 +283,21 @@ def _climb(net, members, bottom, top, occupant, width):
     stands on, and the row past the last one it crosses.
 
     A column of the net's own pin on row top lets the climb end on that pin; any other column must
-    be free on row top as well, and the end columns are kept for the rail straps. Rows between must be free, and on row bottom another net's pin
-    only means that net's track must lie lower.
+    be free on row top as well, and the end columns are kept for the rail straps. Rows between must
+    be free, and on row bottom another net's pin only means that net's track must lie lower. Of the
+    columns left, the one that stretches the net's tracks least wins.
     """
-    feet = sorted(t.column for t in members if t.row == bottom)
-    middle = feet[len(feet) // 2]
-    own = {t.column for t in members if t.row == top}
+    feet = [t.column for t in members if t.row == bottom]
+    heads = [t.column for t in members if t.row == top]
+    own = set(heads)
     best = None
     for x in range(END_COLUMNS, width - END_COLUMNS):
         last = top if x in own else top + 1
         if any(occupant.get((r, x), net) != net for r in range(bottom + 1, last)):
             continue
         other = occupant.get((bottom, x), net)
-        cost = (other != net, x not in own, abs(x - middle))
+        reach = max(0, min(feet) - x, x - max(feet)) + max(0, min(heads) - x, x - max(heads))
+        cost = (other != net, reach, x not in own)
         if best is None or cost < best[0]:
             best = (cost, x, None if other == net else other, last)
     if best is None:
