@@ -312,8 +312,7 @@ def _stretch(spans, net, x):
 
 def _m2_extent(cell):
     index = cell.layout().find_layer(*kit.METAL2)
-    box = cell.dbbox_per_layer(index) if index is not None else db.DBox()
-    return box
+    return cell.dbbox_per_layer(index) if index is not None else db.DBox()
 
 
 def draw(top, plan, frame):
@@ -386,6 +385,6 @@ def wires(plan, tracks, straps, ports):
         if port in RAILS:
             found[port] = (straps[port], 3)
             continue
-        channel = min(r for r in range(len(plan.rows)) if port in plan.tracks[r])
-        found[port] = tracks.segment((channel, plan.tracks[channel][port]), port)
+        lowest = min(r for r in range(len(plan.rows)) if port in plan.tracks[r])
+        found[port] = tracks.segment((lowest, plan.tracks[lowest][port]), port)
     return found
