@@ -67,6 +67,7 @@ def test_every_port_labelled_and_every_transistor_drawn(tmp_path):
     code, out, gds = build(tmp_path)
     assert code == 0, out
     layout, top = read(gds)
+    assert [cell.name for cell in layout.top_cells()] == ["bbg_clkgen"]
     ports, _ = schematic.flatten(SCHEMATIC, "bbg_clkgen")
     assert sorted(labels(layout, top)) == sorted(ports)
     assert gate_lengths(layout, top) == transistors(SCHEMATIC.read_text())

@@ -113,6 +113,10 @@ def write_cell(layout, top, wires, ports, output):
         box, metal = wire if isinstance(wire, tuple) else (wire, 2)
         label(top, box, net, metal)
 
+    # cells drawn for trial placements and never used would stand as more top cells
+    for index in [cell.cell_index() for cell in layout.top_cells() if cell.cell_index() != top.cell_index()]:
+        layout.prune_cell(index, -1)
+
     os.makedirs(os.path.dirname(os.path.abspath(output)), exist_ok=True)
     layout.write(output)
     box = top.dbbox()
