@@ -107,10 +107,10 @@ XMP Y ENB A VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
 * slow inverter pair for the non-overlap gap
 .subckt bbg_delay A Y VDD VSS
-XMN1 M A VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
-XMP1 M A VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
-XMN2 Y M VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
-XMP2 Y M VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XMN1 M A VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1
+XMP1 M A VDD VDD sg13_lv_pmos w=0.5u l=1.5u ng=1
+XMN2 Y M VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1
+XMP2 Y M VDD VDD sg13_lv_pmos w=0.5u l=1.5u ng=1
 .ends bbg_delay
 
 * rising-edge flip-flop with asynchronous reset (rn low, r high), both clock phases given
