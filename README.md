@@ -40,7 +40,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 | `design/` | SPICE schematic of every cell |
 | `layout/` | KLayout Python generators, one per cell |
 | `benches/` | ngspice testbenches |
+| `benches/study/` | plain ngspice runs outside CI: the stand-in for the rate and the crossing study of the clock generator |
 | `signoff/` | `bbg.toml`, the specification `bbg.limits.toml` (a copy of the locked table, never edited) and `pending` |
 | `views/` | symbol, LEF and Verilog-A model (not generated yet) |
-| `doc/` | design notes, the design review table and studies |
+| `doc/` | design notes, the design review table and studies, among them the transient settings and the crossing study |
 | `tests/` | pytest, `cases/`, `fixtures/` and `faults/` |
