@@ -47,11 +47,11 @@ fs, 125 C, 1.32 V  1.61, 1.44    0.05          1.48, 1.43      0.48            4
 =================  ============  ============  ==============  ==============  =============  ==================  =====  ==================================
 
 All sixteen runs converged and every register took its code. The drawn
-layout misses rows at twelve crossings; only the four at 125 C and 1.32 V
+layout misses rows at twelve crossings. Only the four at 125 C and 1.32 V
 meet every row.
 
 * The gaps are narrowest at -40 C and 1.32 V, not at ff_hot_high. At ff, -40 C,
-  1.32 V the PH1 to PH0 gap is 0.89 ns and both bank gaps are near 0.9 ns; sf
+  1.32 V the PH1 to PH0 gap is 0.89 ns and both bank gaps are near 0.9 ns, and sf
   at the same temperature and supply gives 0.98 ns. These are the crossings
   that the longer ``bbg_delay`` of the schematic is meant to widen.
 * At 0.9 V the skew between each bank phase and its complement reaches 1.70 ns
@@ -90,5 +90,5 @@ Fourteen runs met every row. At ss and ff, -40 C, 1.32 V the step collapsed
 at a clock edge (*Timestep too small*, node ``xdut.clkb``) and the bench gave
 no figures. The same two crossings with ``trtol=1`` collapsed as well. These
 are the two fastest crossings for the gaps, so the schematic's gap at the
-worst crossing is not known; the nearest converged crossing, sf at -40 C and
+worst crossing is not known. The nearest converged crossing, sf at -40 C and
 1.32 V, gives 1.37 ns.

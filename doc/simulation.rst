@@ -19,11 +19,14 @@ Setting                         Value                    Reason
 integration method              ``method=gear``          the trapezoidal rule at a 2 ns maximum step let the divider
                                                          of the clock generator count wrongly (run E1)
 ``abstol``                      ``1e-10``                with the default ``1e-12`` the step collapsed at clock edges
-                                                         (runs E3, E4 and E10)
-``trtol``                       ``3``                    with the default 7 the step still collapsed at ff_hot_high
-                                                         and at 0.6 V (runs E10 and E11)
-``reltol``, ``vntol``,          defaults (``1e-3``,      a looser ``chgtol`` or ``reltol`` gave wrong register codes
-``chgtol``                      ``1e-6``, ``1e-14``)     or collapsed steps (runs E6 and E9)
+                                                         (runs E3 and E4), and ``trtol=3`` alone did not mend it
+                                                         at tt (run E11)
+``trtol``                       ``3``                    with the default 7 and ``abstol=1e-10`` the step still
+                                                         collapsed at ff_hot_high and at 0.6 V (run E10)
+other tolerances                the defaults,            a looser ``chgtol`` or a longer step gave wrong register
+                                ``reltol=1e-3``,         codes (runs E6 and E9)
+                                ``vntol=1e-6``,
+                                ``chgtol=1e-14``
 ``.tran`` step                  0.1 ns                   sets the first step, 0.01 ns
 ``.tran`` maximum step          20 ns                    the step grows to 20 ns between edges, so a 50 ns half
                                                          period needs only a few points
@@ -61,9 +64,9 @@ E4     gear, defaults                                    20 ns        step colla
 E5     gear, ``itl4=100`` or ``maxord=3``                5 ns         identical to E3
 E6     gear, ``chgtol=1e-13``                            20 ns        finishes, register A wrong from 150 ns (tt)
 E7     gear, ``abstol=1e-10 reltol=1e-4 trtol=1e6``      20 ns        finishes with no rejected step (ff_hot_high)
-E8     gear, ``abstol=1e-10 reltol=1e-4``, 100 ns,       20 ns        finish; with the registers and the reset pulse the
+E8     gear, ``abstol=1e-10 reltol=1e-4``, 100 ns,       20 ns        finish, while with the registers and the reset pulse the
        registers removed or no reset pulse                            step collapses at 25 ns (ff_hot_high)
-E9     gear, defaults                                    0.5 ns       finishes, register A wrong (tt and ff_hot_high);
+E9     gear, defaults                                    0.5 ns       finishes, register A wrong (tt and ff_hot_high),
                                                                       at 0.2 ns right, 11,160 time points
 E10    gear, ``abstol=1e-10``                            20 ns        right at tt and ss_cold_low, collapse at ff_hot_high
                                                                       and at 0.6 V
@@ -154,7 +157,7 @@ l = 1 um and 1,488 wiring capacitors. It ran faster than the schematic because
 its extra capacitance smooths the edges and it needed fewer points. Across R1
 and R3 the cost is about 0.05 core-s per transistor per simulated microsecond,
 so the rate follows the transistor count at a given clock. The planning figure
-was 34 core-s per us for 150 devices, 0.23 per transistor; the shared settings
+was 34 core-s per us for 150 devices, 0.23 per transistor. The shared settings
 cut that by about four, but the generator has five times the planned devices.
 
 CI budget
@@ -188,7 +191,7 @@ Proposed change
 ---------------
 
 The cost is the number of transistors that switch at every clock edge. Two
-bench changes follow from the measured cost per transistor; their effect below
+bench changes follow from the measured cost per transistor. Their effect below
 is estimated from R1 and R3, not measured.
 
 1. The clock generator runs at transistor level only in the clock bench. Every
