@@ -11,8 +11,10 @@ XIR3 RN R VDD VSS bbg_inv
 
 * cp1 phases: ph0 and ph1 never high together, ph2 and ph3 are their complements.
 * the complements pass an always-on transmission gate where the true phases pass
-* an inverter, so both leave through two stages
-XP0 CLKB D1 NP0 VDD VSS bbg_nor2
+* an inverter, so both leave through two stages. clkb reaches its nor through such
+* a gate too, level with ck, so that ph0 and ph1 are equally wide
+XTC CLKB CLKT VDD VSS VDD VSS bbg_tg
+XP0 CLKT D1 NP0 VDD VSS bbg_nor2
 XP1 CK D0 NP1 VDD VSS bbg_nor2
 XD0 NP0 D0 VDD VSS bbg_delay
 XD1 NP1 D1 VDD VSS bbg_delay
@@ -46,11 +48,13 @@ XK2 Q1 K2 VDD VSS bbg_inv
 XK2B K2 K2B VDD VSS bbg_inv
 XF2 Q2B K2 K2B RN R Q2 Q2B VDD VSS bbg_dffr
 
-* bank phases: bank a amplifies while bka is high, bank b while bkb is high
-XBA Q2 DB NA VDD VSS bbg_nor2
+* bank phases: bank a amplifies while bka is high, bank b while bkb is high.
+* q2 passes a transmission gate to stay level with q2b, one inverter behind it
+XTD Q2 Q2T VDD VSS VDD VSS bbg_tg
+XBA Q2T DB NA VDD VSS bbg_nor2
 XBB Q2B DA NB VDD VSS bbg_nor2
-XDA NA DA VDD VSS bbg_delay
-XDB NB DB VDD VSS bbg_delay
+XDA NA DA VDD VSS bbg_delay_bank
+XDB NB DB VDD VSS bbg_delay_bank
 XRA NA RA VDD VSS bbg_inv
 XTA NA TA VDD VSS VDD VSS bbg_tg
 XRB NB RB VDD VSS bbg_inv
@@ -64,19 +68,23 @@ XOBBB RB BKB VDD VSS bbg_inv
 XOBBC TB BKB_B VDD VSS bbg_inv
 XOBBD TB BKB_B VDD VSS bbg_inv
 
-* bank code registers: each bank takes the code as the other bank starts to amplify
-XCA1 RB KA VDD VSS bbg_inv
-XCB1 RA KB VDD VSS bbg_inv
-XGS SIGN SA KA RB RN R VDD VSS bbg_dffq
-XGA0 MAG0 MA0 KA RB RN R VDD VSS bbg_dffq
-XGA1 MAG1 MA1 KA RB RN R VDD VSS bbg_dffq
-XGA2 MAG2 MA2 KA RB RN R VDD VSS bbg_dffq
-XGA3 MAG3 MA3 KA RB RN R VDD VSS bbg_dffq
-XHS SIGN SB KB RA RN R VDD VSS bbg_dffq
-XHB0 MAG0 MB0 KB RA RN R VDD VSS bbg_dffq
-XHB1 MAG1 MB1 KB RA RN R VDD VSS bbg_dffq
-XHB2 MAG2 MB2 KB RA RN R VDD VSS bbg_dffq
-XHB3 MAG3 MB3 KB RA RN R VDD VSS bbg_dffq
+* bank code registers: each bank takes the code as the other bank starts to amplify.
+* their clocks leave na and nb through inverters of their own, so the ten flip-flops
+* do not load ra and rb and skew the bank phases against their complements
+XCA0 NB KAN VDD VSS bbg_inv
+XCA1 KAN KA VDD VSS bbg_inv
+XCB0 NA KBN VDD VSS bbg_inv
+XCB1 KBN KB VDD VSS bbg_inv
+XGS SIGN SA KA KAN RN R VDD VSS bbg_dffq
+XGA0 MAG0 MA0 KA KAN RN R VDD VSS bbg_dffq
+XGA1 MAG1 MA1 KA KAN RN R VDD VSS bbg_dffq
+XGA2 MAG2 MA2 KA KAN RN R VDD VSS bbg_dffq
+XGA3 MAG3 MA3 KA KAN RN R VDD VSS bbg_dffq
+XHS SIGN SB KB KBN RN R VDD VSS bbg_dffq
+XHB0 MAG0 MB0 KB KBN RN R VDD VSS bbg_dffq
+XHB1 MAG1 MB1 KB KBN RN R VDD VSS bbg_dffq
+XHB2 MAG2 MB2 KB KBN RN R VDD VSS bbg_dffq
+XHB3 MAG3 MB3 KB KBN RN R VDD VSS bbg_dffq
 .ends bbg_clkgen
 
 * gates
@@ -105,13 +113,21 @@ XMN Y EN A VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP Y ENB A VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends bbg_tg
 
-* slow inverter pair for the non-overlap gap
+* slow inverter pair for the cp1 non-overlap gap
 .subckt bbg_delay A Y VDD VSS
-XMN1 M A VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1
-XMP1 M A VDD VDD sg13_lv_pmos w=0.5u l=1.5u ng=1
-XMN2 Y M VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1
-XMP2 Y M VDD VDD sg13_lv_pmos w=0.5u l=1.5u ng=1
+XMN1 M A VSS VSS sg13_lv_nmos w=0.5u l=1.15u ng=1
+XMP1 M A VDD VDD sg13_lv_pmos w=0.5u l=1.15u ng=1
+XMN2 Y M VSS VSS sg13_lv_nmos w=0.5u l=1.15u ng=1
+XMP2 Y M VDD VDD sg13_lv_pmos w=0.5u l=1.15u ng=1
 .ends bbg_delay
+
+* the same for the bank gap, slower because the bank gap must be wider
+.subckt bbg_delay_bank A Y VDD VSS
+XMN1 M A VSS VSS sg13_lv_nmos w=0.5u l=1.3u ng=1
+XMP1 M A VDD VDD sg13_lv_pmos w=0.5u l=1.3u ng=1
+XMN2 Y M VSS VSS sg13_lv_nmos w=0.5u l=1.3u ng=1
+XMP2 Y M VDD VDD sg13_lv_pmos w=0.5u l=1.3u ng=1
+.ends bbg_delay_bank
 
 * rising-edge flip-flop with asynchronous reset (rn low, r high), both clock phases given
 .subckt bbg_dffr D CK CKB RN R Q QB VDD VSS

@@ -43,9 +43,11 @@ Supply-Range down to Threshold Voltage*, section 2.3.2). These are PH0, PH1,
 PH2 and PH3 here, and they are the four inputs of the clock level shifter
 ``bbg_clkls``. Two cross-coupled NOR2 gates make the non-overlap. Each NOR2
 sees CLK in one polarity and the other's output through a slow inverter pair
-(``bbg_delay``, 1 um long devices), so a phase rises only after the other
+(``bbg_delay``, 1.15 um long devices), so a phase rises only after the other
 phase has fallen and the slow pair has followed it. The gap is the delay of
-that pair plus one NOR2.
+that pair plus one NOR2. CLK reaches one NOR2 through two inverters (CK) and
+the other through one inverter and an always-on transmission gate (CLKT), so
+both inputs arrive through two stages and PH0 and PH1 are equally wide.
 
 Each phase leaves through two stages. The true phase passes an inverter and
 four unit inverters in parallel. The complement passes a transmission gate
@@ -59,7 +61,10 @@ Three toggle flip-flops in a ripple divide CLK by eight. Each stage's clock
 is taken from the previous stage's Q through two local inverters, so each
 flip-flop gets both clock polarities from one node. The divider's last bit
 Q2 feeds a second non-overlap pair of the same kind, which makes BKA and
-BKB. Each bank therefore amplifies for four CLK periods (400 ns) and biases
+BKB. Its slow pairs (``bbg_delay_bank``) have 1.3 um long devices, because
+the bank gap must be wider than the pump's. Q2 passes an always-on
+transmission gate on its way to the NOR2, which keeps it level with Q2B, one
+inverter behind Q2 in the flip-flop. Each bank therefore amplifies for four CLK periods (400 ns) and biases
 for the next four, the banks swap every 400 ns, and between the two a short
 gap is left in which neither bank is connected to the amplifier. The summing
 node X floats on its own capacitance during the gap and is never shared
@@ -75,7 +80,10 @@ start of its amplification phase while its DAC still held the old
 magnitude. Each bank therefore has its own five flip-flops. Register A takes
 SIGN and MAG[3:0] as BKB rises, at the swap where bank A stops amplifying
 and starts biasing, and holds the code through the biasing and the
-following amplification phase. Register B does the same as BKA rises. The
+following amplification phase. Register B does the same as BKA rises. Each
+register's clock pair is taken from the non-overlap node through two
+inverters of its own, so the ten flip-flops do not load the path of the bank
+phases and skew BKA and BKB against their complements. The
 code is sampled at every swap by one of the two registers, so a new code is
 taken within 400 ns of being applied, and a bank's code never changes while
 that bank amplifies.
@@ -86,9 +94,42 @@ Flip-flops
 The flip-flops are static master-slave latches of transmission gates, with a
 NAND2 in the master loop and a NOR2 in the slave loop for the asynchronous
 reset. Both clock polarities are given from outside, so the five
-flip-flops of a register share one clock inverter. RST_N is buffered into RN
+flip-flops of a register share one pair of clock inverters. RST_N is buffered into RN
 and its complement R, and clears the divider (bank A amplifying) and both
 registers (code 0). Until the mode sequencer exists, RST_N acts on the
 divider directly, so the banks stop in reset. The sequencer will keep the
 banks running at code -1 in a reset from reverse bias until the detector
 trips (*Block requirements*, section *Reset without a clock*).
+
+Measured performance
+--------------------
+
+The clock bench drives CLK at 10 MHz with 1 ns edges, loads each CP1 phase
+with 200 fF and each bank phase with 100 fF, and changes the code midway
+between clock edges. The figures below come from run S2 (``signoff sim
+signoff/bbg.toml clkgen``) on the extracted netlist of the layout, at the
+three corners of the specification and at VDD = 0.6 V at tt. The rows are
+the project's own, in ``signoff/bbg.toml``, each with its reason. The two
+rows at 0.6 V are stretch rows, so that column gates nothing.
+
+========================  =============  ==========  ===========  ===========  ============
+Figure (ns)               Row            tt          ss_cold_low  ff_hot_high  tt, 0.6 V
+========================  =============  ==========  ===========  ===========  ============
+PH0 to PH1 gap            at least 1     1.78        3.65         1.65         10.46
+PH1 to PH0 gap            at least 1     1.64        3.35         1.52         9.44
+narrowest PH0, PH1        at least 45    48.18       46.05        48.32        37.67
+PH skew to complement     at most 0.3    0.101       0.296        0.055        0.77
+BKA to BKB gap            at least 1.25  1.95        3.87         1.83         10.70
+BKB to BKA gap            at least 1.25  2.04        3.95         1.94         10.83
+bank phase, narrowest     at least 395   397.87      395.86       397.98       388.26
+bank phase, widest        at most 400    398.14      396.32       398.25       390.23
+bank skew to complement   at most 0.75   0.099       0.304        0.068        0.93
+code edge after the swap  0.5 to 50      2.5 to 3.2  5.6 to 7.9   2.2 to 2.7   17.2 to 26.3
+codes taken (1 = all)     1              1           1            1            1
+========================  =============  ==========  ===========  ===========  ============
+
+At 0.6 V the clock generator still divides and takes every code, and the PH0
+to PH1 gap holds its stretch row. The other 0.6 V figures are printed without
+a row, and the PH pulse, the bank phase and both skews there miss the bounds that
+hold at the three corners. The crossing study of the clock generator gives
+the sixteen process, temperature and supply crossings.

@@ -54,7 +54,7 @@ First pass
      - CI on a 2-core machine. The first table needed 124 of 120 core-minutes before DRC, LVS and extraction, at 34 core-seconds per simulated microsecond.
      - fatal
      - Three corners, short benches for the faults, Monte Carlo and the 0.6 V row, 20 seeds, and a budget in simulated microseconds within 90 core-minutes.
-     - planned: the measured rate and CI time in the simulation notes
+     - measured in *Transient settings and simulation rate*: 40 core-seconds per simulated microsecond for a stand-in of the generator's size, about 520 core-minutes for the table, so the finding stays open
    * - 9
      - Overshoot at -40 C with fast capacitors, where the loop's gain-bandwidth peaks. No CI corner has that crossing.
      - serious

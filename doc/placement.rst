@@ -44,7 +44,7 @@ The check is covered by pytest cases that draw small layouts with the ``klayout`
 Clock generator layout
 ----------------------
 
-``bbg_clkgen`` is drawn from its schematic by a row placer and a channel router. The schematic is flattened to its leaf gates, and each gate becomes an instance of a gate cell drawn with the kit's nmos and pmos PCells. Sizes and instances are read at every build, so new sizes in ``bbg_delay`` or another number of output inverters need no change to the generator. A gate kind without a cell, a device with more than one finger, a gate input on a rail other than a transmission gate's enable, or a garbled schematic line stops the build with an error that names the gate or the line.
+``bbg_clkgen`` is drawn from its schematic by a row placer and a channel router. The schematic is flattened to its leaf gates, and each gate becomes an instance of a gate cell drawn with the kit's nmos and pmos PCells. Sizes and instances are read at every build, so new sizes in ``bbg_delay`` and ``bbg_delay_bank`` or another number of output inverters need no change to the generator. A gate kind without a cell, a device with more than one finger, a gate input on a rail other than a transmission gate's enable, or a garbled schematic line stops the build with an error that names the gate or the line.
 
 Gate cells
 ~~~~~~~~~~
@@ -89,8 +89,8 @@ Pins stand on columns 0.51 um apart. That is the pitch of 0.30 um Metal3 risers 
    * - ``bbg_tg``
      - 4
      - Each side is joined over Metal2. The nmos gate has its contact on the left column and the pmos gate on the right one. An enable on VDD or VSS is tied to its rail in Metal1 and has no pin.
-   * - ``bbg_delay``
-     - 8 at l = 1 um
+   * - ``bbg_delay``, ``bbg_delay_bank``
+     - 8 at l = 1 um, more for longer devices
      - Two stages drawn as ``bbg_inv`` side by side, the first drain running in Metal1 to the second input. The widths follow the schematic, and nmos and pmos lengths may differ.
 
 In the stacked gates and the transmission gate the strips must land on the columns, so these keep the unit length of 0.13 um, and a gate that differs is refused.

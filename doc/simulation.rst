@@ -27,6 +27,9 @@ other tolerances                the defaults,            a looser ``chgtol`` or 
                                 ``reltol=1e-3``,         codes (runs E6 and E9)
                                 ``vntol=1e-6``,
                                 ``chgtol=1e-14``
+``cshunt``                      ``1e-17``                a capacitor of 0.01 fF from every node to ground; without
+                                                         it a longer ``bbg_delay_bank`` collapsed at ff, -40 C,
+                                                         1.32 V on the extracted netlist (run E14)
 ``.tran`` step                  0.1 ns                   sets the first step, 0.01 ns
 ``.tran`` maximum step          20 ns                    the step grows to 20 ns between edges, so a 50 ns half
                                                          period needs only a few points
@@ -75,90 +78,112 @@ E11    gear, ``trtol=3``                                 20 ns        right at s
 E12    gear, ``abstol=1e-10 trtol=3``                    20 ns        right at tt, ss_cold_low, ff_hot_high and 0.6 V
 E13    gear, ``abstol=1e-10 trtol=1``                    20 ns        right at tt and ff_hot_high, 12 % more iterations
                                                                       than E12
+E14    E12 on the extracted netlist with                 20 ns        step collapse at 325 ns (ff, -40 C, 1.32 V), node
+       ``bbg_delay_bank`` at l = 1.5 um                               ``xdut.xf2_s``; with ``trtol=1`` too. It passes with
+                                                                      ``cshunt=1e-17``, ``cshunt=1e-16`` or
+                                                                      ``rshunt=1e12``, at the same point count
 =====  ================================================  ===========  =====================================================
 
-The settings of E12 were kept. With ``bbg_delay`` at l = 1.5 um they pass the
-clock bench at the three corners and at 0.6 V on the schematic (run S1, the
-command ``signoff sim signoff/bbg.toml clkgen --schematic``), and all sixteen
-runs of the crossing study on the extracted netlist. They do not pass two
-crossings on the schematic, ss and ff at -40 C and 1.32 V, where the step
-collapses at a clock edge, and ``trtol=1`` does not mend either (*Crossing
-study*). The settings are therefore not proven for every corner, and a bench
-that fails this way must be reported as a simulator failure, not passed.
+The settings of E12 with ``cshunt=1e-17`` were kept. The shunt capacitor is
+far below the capacitance of any node of the drawn cells, and it was chosen
+over ``rshunt`` because it adds no DC path. On the extracted netlist of the
+final ``bbg_clkgen`` these settings pass the clock bench at the three corners
+and at 0.6 V (run S2, ``signoff sim signoff/bbg.toml clkgen``) and at all
+sixteen crossings of the crossing study (run C3). On the schematic they do
+not: four crossings of run C4 stop at a CLK edge with *Timestep too small* at
+``xdut.clkb``, one of them the ff_hot_high corner. A shunt of 1 fF
+(``cshunt=1e-15``) mends those four but moves the gaps of the extracted
+netlist by 7 % against the tight run below, so it was not taken (*Crossing
+study of the clock generator*). The E runs show how narrow the margin is:
+small changes of the circuit or of one tolerance moved the collapse from one
+corner to another. The settings are therefore proven for the extracted clock
+generator only, and a bench that stops this way fails and is never passed.
 
 Comparison with a tight run
 ---------------------------
 
-Run T1 repeats the clock bench at tt on the schematic with ``method=gear
-reltol=1e-4``, the default ``abstol`` and ``trtol``, a step of 0.01 ns and a
-maximum step of 0.05 ns (41,947 time points, 189.5 s of CPU). Run S1 at tt is
-the same deck with the shared settings. Every figure must agree with T1 within
-2 % or 0.02 ns, whichever is larger, and ``codes_ok`` must be equal. A factor
-of 2 in a gap or a width, or a swapped edge, which turns a gap negative or
-moves it by a clock half period, lies far outside this bound.
+Run T2 repeats the clock bench at tt on the extracted netlist of the final
+``bbg_clkgen`` with ``method=gear reltol=1e-4``, the default ``abstol``,
+``trtol`` and no shunt, a step of 0.01 ns and a maximum step of 0.05 ns
+(41,417 time points, 185.8 s of CPU). Run R2 is the same deck and netlist
+with the shared settings (3,161 time points). Every figure must agree with T2
+within 2 % or 0.02 ns, whichever is larger, and ``codes_ok`` must be equal. A
+factor of 2 in a gap or a width, or a swapped edge, which turns a gap
+negative or moves it by a clock half period, lies far outside this bound.
 
 ======================  ========  =========  ==========
-Figure (ns)             S1        T1         Difference
+Figure (ns)             R2        T2         Difference
 ======================  ========  =========  ==========
-``ph_gap01_min_ns``     1.910     1.927      -0.9 %
-``ph_gap10_min_ns``     1.915     1.930      -0.8 %
-``ph0_width_min_ns``    47.991    47.993     0.002
-``ph1_width_min_ns``    48.126    48.126     0.000
-``ph02_skew_max_ns``    0.068     0.063      0.005
-``ph13_skew_max_ns``    0.067     0.062      0.005
-``bank_gap_ab_min_ns``  1.907     1.907      0.000
-``bank_gap_ba_min_ns``  1.905     1.906      -0.001
-``bank_width_min_ns``   398.071   398.078    -0.007
-``bank_width_max_ns``   398.120   398.117    0.003
-``bka_skew_max_ns``     0.163     0.165      -0.002
-``bkb_skew_max_ns``     0.166     0.165      0.001
-``reg_edge_min_ns``     1.788     1.791      -0.003
-``reg_edge_max_ns``     1.951     1.949      0.002
+``ph_gap01_min_ns``     1.781     1.768      0.013
+``ph_gap10_min_ns``     1.640     1.638      0.002
+``ph0_width_min_ns``    48.179    48.180     -0.001
+``ph1_width_min_ns``    48.363    48.385     -0.022
+``ph02_skew_max_ns``    0.094     0.090      0.004
+``ph13_skew_max_ns``    0.101     0.097      0.004
+``bank_gap_ab_min_ns``  1.949     1.944      0.005
+``bank_gap_ba_min_ns``  2.045     2.043      0.001
+``bank_width_min_ns``   397.866   397.880    -0.014
+``bank_width_max_ns``   398.140   398.133    0.007
+``bka_skew_max_ns``     0.099     0.097      0.001
+``bkb_skew_max_ns``     0.073     0.073      0.000
+``reg_edge_min_ns``     2.499     2.496      0.003
+``reg_edge_max_ns``     3.183     3.185      -0.002
 ``codes_ok``            1         1          equal
 ======================  ========  =========  ==========
 
-Every figure lies within the bound. The largest relative difference is in the
-phase skews, 0.005 ns, which the absolute part of the bound covers.
+Every figure lies within the bound. The largest difference is 0.022 ns on
+the PH1 width, 0.05 % of it, and the largest relative one is on the phase
+skews, 0.004 ns, which the absolute part of the bound covers. An earlier
+comparison on the schematic with ``bbg_delay`` at l = 1 um (run T1 against
+the shared settings on that deck) agreed as closely, within 0.017 ns.
 
 Measured rate
 -------------
 
 The rate runs used plain ngspice at tt with the shared settings, one thread
-each, timed by ``/usr/bin/time``. Each deck was written and run by the study
-script, for R1 as ``benches/study/plain.sh build/sim/rate/schematic_alone
-mos_tt 27 1.2 benches/clkgen.sp design/bbg_clkgen.spice``. Two or three of these runs shared
-the 8-core machine with other work, so the CPU times carry a few per cent of
-noise.
+each, timed by ``/usr/bin/time``, two runs at a time on an otherwise idle
+8-core machine. Each deck was written and run by the study script, for R2 as
+``benches/study/plain.sh build/me/rate/r2 mos_tt 27 1.2 benches/clkgen.sp
+build/extracted/bbg_clkgen.spice``. The extracted netlists are those that
+``signoff extract`` wrote for the final layouts (``bbg_clkgen`` with 1,522
+wiring capacitors).
 
 The stand-in for the whole generator holds two clock generators, the
-amplifier and its bias, 779 transistors. The generator is expected to hold
-about 800: 401 in the three built cells, and about 400 in the blocks of the
-architecture not yet drawn (the adder with its code logic about 140, the mode
-sequencer about 120, the VLOW selector, VDDAUX generator and clock level
-shifter about 60, the logic level shifters about 30, the detector about 25,
-CP1 about 20, the SIGN latch and the clamp about 15). Both clock generators of
-the stand-in run from one clock, so its edges come at the same times as in
-the generator. Its amplifier sits in a loop with a noise gain of 3 and ends at
-its lower rail, so it adds devices but little activity. The stand-in without a
-clock stands for the ``reset_no_clock`` runs.
+amplifier and its bias, 795 transistors, all extracted. The generator is
+expected to hold about 800: 409 in the three built cells, and about 400 in
+the blocks of the architecture not yet drawn (the adder with its code logic
+about 140, the mode sequencer about 120, the VLOW selector, VDDAUX generator
+and clock level shifter about 60, the logic level shifters about 30, the
+detector about 25, CP1 about 20, the SIGN latch and the clamp about 15). Both
+clock generators of the stand-in run from one clock, so its edges come at the
+same times as in the generator. Its amplifier sits in a loop with a noise
+gain of 3 and ends at its lower rail, so it adds devices but little
+activity. The stand-in without a clock stands for the ``reset_no_clock``
+runs.
 
-===  ==========================================  ===========  ==========  ==============  =============
-Run  Deck                                        Transistors  Simulated   Time points     Core-s per us
-===  ==========================================  ===========  ==========  ==============  =============
-R1   clock bench, schematic                      378          2 us        3,289           19.0
-R2   clock bench, extracted netlist              378          2 us        3,039           15.2
-R3   stand-in                                    779          2 us        3,302           41.9
-R4   stand-in, CLK held low                      779          25 us       1,392           0.75
-===  ==========================================  ===========  ==========  ==============  =============
+===  ==========================================  ===========  ==========  ===========  ========  =============
+Run  Deck                                        Transistors  Simulated   Time points  CPU (s)   Core-s per us
+===  ==========================================  ===========  ==========  ===========  ========  =============
+R1   clock bench, schematic                      386          2 us        3,102        38.8      19.4
+R2   clock bench, extracted netlist              386          2 us        3,161        32.2      16.1
+R3   stand-in, extracted netlists                795          2 us        3,163        80.0      40.0
+R4   stand-in, CLK held low                      795          25 us       1,410        20.5      0.82
+===  ==========================================  ===========  ==========  ===========  ========  =============
 
-R1 took 38.1 s of CPU, R2 30.5 s, R3 83.7 s and R4 18.9 s. The extracted
-netlist of R2 is the layout of ``bbg_clkgen`` as drawn, with ``bbg_delay`` at
-l = 1 um and 1,488 wiring capacitors. It ran faster than the schematic because
-its extra capacitance smooths the edges and it needed fewer points. Across R1
-and R3 the cost is about 0.05 core-s per transistor per simulated microsecond,
-so the rate follows the transistor count at a given clock. The planning figure
-was 34 core-s per us for 150 devices, 0.23 per transistor. The shared settings
-cut that by about four, but the generator has five times the planned devices.
+Each CLK edge costs about 80 time points, and between edges the step grows
+to its maximum, so the points follow the clock and not the circuit. Every
+transistor is evaluated at every time point, so at a given clock the cost
+follows the transistor count: about 0.05 core-s per transistor per simulated
+microsecond in R1 and R3. The planning figure was 34 core-s per us for 150
+devices, 0.23 per transistor. The shared settings cut that by about four,
+but the generator has five times the planned devices. The extracted netlist
+of R2 ran faster than the schematic of R1, with about as many points, and
+this was not looked into further.
+
+The CPU time was cross-checked once against ngspice's own account: the
+``rusage`` of the first probe of the clock generator (schematic, 0.05 ns
+maximum step, 40,376 points) gave 214.2 s of analysis time, and
+the shell's ``time`` gave 214.2 s of user time for the same run.
 
 CI budget
 ---------
@@ -170,43 +195,52 @@ with every clocked run at the stand-in's rate from R3 and the
 =============================================  ====  ==================  ========  ============
 Bench                                          Runs  Simulated us        Rate      Core-minutes
 =============================================  ====  ==================  ========  ============
-transfer, 3 corners                            3     270                 41.9      188.6
-step                                           3     48                  41.9      33.5
-supply                                         3     8                   41.9      5.6
-crossover                                      3     12                  41.9      8.4
-ends from reset, 3 corners and 0.6 V           4     80                  41.9      55.9
-ends, 20 Monte Carlo seeds                     20    128                 41.9      89.4
-reset_no_clock                                 3     75                  0.75      0.9
-forward_start and reverse_start                12    96                  41.9      67.0
-faults                                         9     132                 41.9      92.2
-total                                          60    849                           541.5
+transfer, 3 corners                            3     270                 40.0      180.0
+step                                           3     48                  40.0      32.0
+supply                                         3     8                   40.0      5.3
+crossover                                      3     12                  40.0      8.0
+ends from reset, 3 corners and 0.6 V           4     80                  40.0      53.3
+ends, 20 Monte Carlo seeds                     20    128                 40.0      85.3
+reset_no_clock                                 3     75                  0.82      1.0
+forward_start and reverse_start                12    96                  40.0      64.0
+faults                                         9     132                 40.0      88.0
+total                                          60    849                           517.0
 =============================================  ====  ==================  ========  ============
 
-The budget does not fit. The benches need about 540 core-minutes against 90,
-six times too much, and the measured rate is seven times the target of 6
-core-s per us. No setting found brings it near: the tight run costs five times
-more, and the cheapest settings that ran gave wrong codes.
+The budget does not fit. The benches need about 520 core-minutes against
+90, nearly six times too much, and the measured rate is almost seven times
+the target of 6 core-s per us. No setting found brings it near: the tight run
+needs thirteen times the points, and the cheapest settings that ran gave
+wrong codes (runs E6 and E9).
 
 Proposed change
 ---------------
 
-The cost is the number of transistors that switch at every clock edge. Two
-bench changes follow from the measured cost per transistor. Their effect below
-is estimated from R1 and R3, not measured.
+Every row whose cell is ``bbg`` holds on the extracted netlist of the whole
+generator, so a block of the generator cannot be replaced by ideal sources or
+a behavioural view in those benches. The changes below keep every row, limit,
+corner and seed, and their effects are estimated from R1 to R4, not
+measured.
 
-1. The clock generator runs at transistor level only in the clock bench. Every
-   other bench drives the level shifter, CP1 and the adder from ideal phase
-   sources that reproduce the clock bench's edges at the bench's corner. This
-   removes 378 of about 800 transistors, for about 22 core-s per us and 280
-   core-minutes. It is not enough alone.
-2. In the same benches the mode sequencer, the logic level shifters and the
-   detector's logic are replaced by the generator's Verilog-A view, which is
-   pending, so that only the analog core switches at transistor level: the
-   amplifier and bias, the adder's capacitors and switches, CP1 and the VLOW
-   selector, about 120 transistors. At 0.05 core-s per transistor per us this
-   is about 6.5 core-s per us, 85 core-minutes for the 849 us, within the 90.
+1. ``transfer`` starts each code from the ideal voltage of that code on VPW
+   with ``.ic``, and holds it for one bank cycle to settle the residue and
+   one to average, 1.6 us instead of 2.8 us. The table loses 116 us, about
+   77 core-minutes.
+2. The clock generator's ten code flip-flops become latches that are
+   transparent while their bank biases and closed while it amplifies, which
+   removes about 100 of the generator's 800 transistors. The cost is that the
+   DAC's bottom plates follow a code change during the bias phase instead of
+   switching once at its start.
+3. CLK runs at 5 MHz. The time points follow the clock edges, so the clocked
+   rate falls by about half. C4 must then double to about 20 pF to keep the
+   pump's output resistance, which takes about 6,700 um2 more and brings the
+   planned area to about 28,700 of the 30,000 um2 limit, and the ripple per
+   cycle doubles.
 
-Each replaced block keeps a bench of its own at transistor level, as the
-clock generator does, so every row is still measured on the extracted netlist
-of the block that it bounds. The rows, limits, corners and seeds stay as they
-are. Until a change is taken, the budget is open.
+Together these give about 730 us at about 18 core-s per us, about 200
+core-minutes, still more than twice the 90 allowed. The architecture's CI
+plan, in which every row of the whole generator is simulated at transistor
+level at every corner on every commit within 60 minutes on two cores, cannot
+be met by a bench or clocking change of this kind. It needs a decision on the
+plan, taken through a design review, before the generator's benches are
+written. Until then ``signoff/pending`` holds the rate as unmet.

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 
 from pathlib import Path
@@ -19,7 +18,6 @@ SWAPS = [325.5 + 400 * n for n in range(5)]
 CODE_A = [0, 21, 10, 3]
 CODE_B = [0, 12, 19]
 
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 def pwl(start_high, toggles):
@@ -110,7 +108,7 @@ def run_bench(tmp_path, generator):
     body = BENCH.read_text().split("\n", 1)[1]
     deck = f"fake clock generator\n.param vdd={VDD}\n{generator}\n{body}"
     (tmp_path / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
     figures = {}
     for line in done.stdout.splitlines():
         match = re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line)

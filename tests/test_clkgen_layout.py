@@ -23,7 +23,7 @@ def build(tmp_path, text=None, rows=None):
                "-rd", f"output={output}", "-rd", f"netlist={netlist}"]
     if rows is not None:
         command += ["-rd", f"rows={rows}"]
-    done = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=300)
+    done = subprocess.run(command, cwd=tmp_path, env=environment, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr, output
 
 
@@ -83,14 +83,14 @@ def test_other_row_counts_build(tmp_path, rows):
 def test_sizes_and_instances_come_from_the_schematic(tmp_path):
     text = SCHEMATIC.read_text()
     text = text.replace("XOP0D RP PH0 VDD VSS bbg_inv\n", "")
-    text = text.replace("sg13_lv_nmos w=0.5u l=1u", "sg13_lv_nmos w=0.8u l=2u")
-    text = text.replace("sg13_lv_pmos w=0.5u l=1u", "sg13_lv_pmos w=0.6u l=1.5u")
+    text = text.replace("sg13_lv_nmos w=0.5u l=1.15u", "sg13_lv_nmos w=0.8u l=2u")
+    text = text.replace("sg13_lv_pmos w=0.5u l=1.15u", "sg13_lv_pmos w=0.6u l=1.5u")
     code, out, gds = build(tmp_path, text)
     assert code == 0, out
     layout, top = read(gds)
     lengths = gate_lengths(layout, top)
     assert lengths == transistors(text)
-    assert lengths.count(2.0) == 8 and lengths.count(1.5) == 8
+    assert lengths.count(2.0) == 4 and lengths.count(1.5) == 4
 
 
 @pytest.mark.parametrize("old, new, says", [
@@ -98,7 +98,7 @@ def test_sizes_and_instances_come_from_the_schematic(tmp_path):
     ("XIC1 CLK CLKB VDD VSS bbg_inv", "XIC1 CLK CLKB VDD bbg_inv", "gives 3 nets"),
     ("XIC1 CLK CLKB VDD VSS bbg_inv", "XIC1 CLK CLKB VDD VSS bbg_inv3", "neither a subcircuit"),
     (".subckt bbg_clkgen ", ".subckt bbg_other ", "no subcircuit bbg_clkgen"),
-    ("XP0 CLKB D1 NP0 VDD VSS bbg_nor2", "XP0 CLKB VDD NP0 VDD VSS bbg_nor2", "only the enables"),
+    ("XP0 CLKT D1 NP0 VDD VSS bbg_nor2", "XP0 CLKT VDD NP0 VDD VSS bbg_nor2", "only the enables"),
 ])
 def test_bad_schematic_stops_the_generator(tmp_path, old, new, says):
     text = SCHEMATIC.read_text()

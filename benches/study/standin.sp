@@ -1,6 +1,6 @@
 stand-in for the whole generator: two clock generators, the amplifier and its bias
 
-* 779 transistors: two bbg_clkgen (378 each), bbg_amp (18) and bbg_bias (5), against
+* 795 transistors: two bbg_clkgen (386 each), bbg_amp (18) and bbg_bias (5), against
 * about 800 expected for the whole generator. Both clock generators run from one clock,
 * and the amplifier holds VAMP in a loop with a noise gain of 3, as in the generator.
 

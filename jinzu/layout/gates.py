@@ -405,7 +405,7 @@ def _on_grid(gate, x, k):
         raise GateError(f"{gate.name}: strip at {x:.3f} is off column {k}; unit devices keep l = 0.13u")
 
 
-DRAW = {"bbg_inv": inv, "bbg_nor2": nor2, "bbg_nand2": nand2, "bbg_tg": tg, "bbg_delay": delay}
+DRAW = {"bbg_inv": inv, "bbg_nor2": nor2, "bbg_nand2": nand2, "bbg_tg": tg, "bbg_delay": delay, "bbg_delay_bank": delay}
 
 
 class Library:
