@@ -288,6 +288,11 @@ def _chain(drawing, stages):
     n, p = placed[-1]
     last = _next_column(max(n.strips[1], p.strips[1]))
     drawing.join_drains(n.strips[1], p.strips[1], column(last))
+
+    # a drain link just short of the output column leaves a Metal1 notch beside the pin pad, so fill it to the pad's height
+    near = min(n.strips[1], p.strips[1])
+    if column(last) - near > 1e-6:
+        kit.rect(drawing.cell, kit.METAL1, near - LINK_M1 / 2, y - PAD_M1[1] / 2, column(last), y + PAD_M1[1] / 2)
     drawing.pin("A", column(0), y)
     drawing.pin("Y", column(last), y)
     right = max(n.activ.right, p.activ.right) + ACTIV_SPACE / 2
@@ -302,7 +307,8 @@ def delay(layout, name, gate, frame):
     return _chain(Drawing(layout, name, gate, frame), [("XMN1", "XMP1"), ("XMN2", "XMP2")])
 
 
-def nor2(layout, name, gate, frame):
+def _two_inputs(layout, name, gate, frame):
+    # inputs A and B each drive one nmos below one pmos, the B pair sharing a strip with the A pair
     drawing = Drawing(layout, name, gate, frame)
     _check_pair(drawing, "XMNA", "XMPA", "A", stacked=True)
     _check_pair(drawing, "XMNB", "XMPB", "B", stacked=True)
@@ -311,6 +317,11 @@ def nor2(layout, name, gate, frame):
     pa = drawing.mos("XMPA", column(0))
     pb = drawing.mos("XMPB", pa.strips[1])
     _on_grid(gate, nb.strips[1], 2)
+    return drawing, na, nb, pa, pb
+
+
+def nor2(layout, name, gate, frame):
+    drawing, na, nb, pa, pb = _two_inputs(layout, name, gate, frame)
     drawing.to_rail(na, na.strips[0])
     drawing.to_rail(nb, nb.strips[1])
     drawing.to_rail(pa, pa.strips[0])
@@ -330,14 +341,7 @@ def nor2(layout, name, gate, frame):
 
 
 def nand2(layout, name, gate, frame):
-    drawing = Drawing(layout, name, gate, frame)
-    _check_pair(drawing, "XMNA", "XMPA", "A", stacked=True)
-    _check_pair(drawing, "XMNB", "XMPB", "B", stacked=True)
-    na = drawing.mos("XMNA", column(0))
-    nb = drawing.mos("XMNB", na.strips[1])
-    pa = drawing.mos("XMPA", column(0))
-    pb = drawing.mos("XMPB", pa.strips[1])
-    _on_grid(gate, nb.strips[1], 2)
+    drawing, na, nb, pa, pb = _two_inputs(layout, name, gate, frame)
     drawing.to_rail(na, na.strips[0])
     drawing.to_rail(pa, pa.strips[1])
 
