@@ -109,7 +109,10 @@ with 200 fF and each bank phase with 100 fF, and changes the code midway
 between clock edges. The figures below come from run S2 (``signoff sim
 signoff/bbg.toml clkgen``) on the extracted netlist of the layout, at the
 three corners of the specification and at VDD = 0.6 V at tt. The rows are
-the project's own, in ``signoff/bbg.toml``, each with its reason. The two
+the project's own, in ``signoff/bbg.toml``, each with its reason. A Metal1
+notch fill was added to the layout after S2, and the whole signoff run of
+``.ci/run`` on a clean clone of the final sources printed the same figures at
+the three corners to the digits shown. The two
 rows at 0.6 V are stretch rows, so that column gates nothing.
 
 ========================  =============  ==========  ===========  ===========  ============

@@ -51,6 +51,12 @@ BKA to BKB gap is 1.28 ns against 1.25, and the PH gaps are narrowest there,
 1.08 ns against 1. The specification's fast corner is hot, so no CI corner
 has this last crossing.
 
+Two crossings are also corners of the specification: ss, -40 C, 0.9 V is
+ss_cold_low and ff, 125 C, 1.32 V is ff_hot_high. Their figures from the
+study script agree with signoff's own runs of the same netlist (run S2 in
+*Clock generator*) to the digits printed here, which checks the study's
+decks against signoff's.
+
 Schematic (run C4)
 ------------------
 

@@ -112,7 +112,7 @@ The tracks of each channel are assigned by the left-edge algorithm under these c
 Results
 ~~~~~~~
 
-The figures below come from ``make layouts`` followed by ``signoff run signoff/bbg.toml --only drc,lvs,pex``, with the default of three rows.
+The figures below come from ``.ci/run`` on a clean clone of the final sources, which builds the layouts and runs ``signoff run signoff/bbg.toml`` whole, with the default of three rows.
 
 .. list-table::
    :header-rows: 1
@@ -121,22 +121,22 @@ The figures below come from ``make layouts`` followed by ``signoff run signoff/b
    * - Figure
      - ``bbg_clkgen``
    * - gates and transistors
-     - 155 and 378
+     - 159 and 386
    * - rows and tracks per channel
-     - 3 rows of 164 columns, 8, 10 and 10 tracks
+     - 3 rows of 174 columns, 8, 9 and 10 tracks
    * - size
-     - 83.64 um by 23.48 um
+     - 88.74 um by 22.96 um
    * - area, ``bbg_clkgen.area_um2``
-     - 1963.4 um²
+     - 2037.9 um²
    * - wiring capacitance, ``bbg_clkgen.wiring_fF``
-     - 908 fF
+     - 940.7 fF
    * - drc, lvs and pex
      - passed
    * - antenna check of ``jinzu check bbg``
      - 0 violations
 
-The same build with one row gives 244.80 um by 9.04 um (2214.2 um²), with two rows 2199.9 um² and with four 1969.5 um². These three layouts, and one whose delay devices were changed to 0.8 um by 2 um (nmos) and 0.6 um by 1.5 um (pmos) with one output inverter fewer, passed signoff's drc and lvs under a scratch configuration that listed ``bbg_clkgen`` alone. They were not run through pex or the antenna check.
+The first layout of the cell, with 155 gates and ``bbg_delay`` at l = 1 um, was also built with other row counts. With one row it gave 244.80 um by 9.04 um (2214.2 um²), with two rows 2199.9 um² and with four 1969.5 um². These three layouts, and one whose delay devices were changed to 0.8 um by 2 um (nmos) and 0.6 um by 1.5 um (pmos) with one output inverter fewer, passed signoff's drc and lvs under a scratch configuration that listed ``bbg_clkgen`` alone. They were not run through pex or the antenna check.
 
-Six nets, R, RN, KA, KB, RA and RB, reach every register and take six tracks of each register row's channel. Placing the two banks in rows of their own would shorten four of them, which neither improvement step finds.
+Six nets take six tracks of each register row's channel: R and RN reach all ten register flip-flops, and KA, KAN, KB and KBN five each. Placing the two banks in rows of their own would shorten four of them, which neither improvement step finds.
 
 The schematic reader, the track assignment with its constraints, the climbs, the row cuts and the ordering are covered by pytest cases on small made-up rows. Further cases build the cell in KLayout and check that every port is labelled and that the drawn gate lengths equal the schematic's, also with changed delay sizes and one output inverter fewer, and that a bad schematic stops the build.

@@ -107,3 +107,21 @@ def test_bad_schematic_stops_the_generator(tmp_path, old, new, says):
     assert code != 0
     assert says in out
     assert not gds.exists()
+
+
+def metal1_faults(layout, top, space=0.18):
+    """Metal1 spaces and notches under the kit's M1.b rule, from the flattened and merged layer."""
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*kit.METAL1))).merged()
+    limit = round(space / layout.dbu)
+    return metal.space_check(limit).count() + metal.notch_check(limit).count()
+
+
+@pytest.mark.parametrize("length", ["1u", "1.3u", "1.45u", "2u"])
+def test_delay_lengths_keep_metal1_space(tmp_path, length):
+    # the bank delay at l = 1.3 um once left a notch beside its output pin
+    text = SCHEMATIC.read_text()
+    assert "l=1.3u" in text
+    code, out, gds = build(tmp_path, text.replace("l=1.3u", f"l={length}"))
+    assert code == 0, out
+    layout, top = read(gds)
+    assert metal1_faults(layout, top) == 0
