@@ -14,8 +14,11 @@ Final layout (run C3)
 ---------------------
 
 Run C3 used the extracted netlist that ``signoff extract`` wrote for the
-final layout of ``bbg_clkgen`` (``bbg_delay`` at l = 1.15 um,
-``bbg_delay_bank`` at l = 1.3 um), as ``benches/study/crossing.sh
+layout of ``bbg_clkgen`` with its final sizes (``bbg_delay`` at l = 1.15 um,
+``bbg_delay_bank`` at l = 1.3 um), before a Metal1 notch fill beside the
+output pins of the delay cells was added. The fill left the clock bench's
+figures at the three corners unchanged to the digits printed (*Clock
+generator*). The run was ``benches/study/crossing.sh
 build/me/cross7 build/me/clkgen_final_extracted.spice``. The gaps give both
 orders, the skews the larger of the two phases, and the widths the narrower
 PH pulse and the narrowest bank phase. The last column names the rows of the

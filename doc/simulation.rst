@@ -145,8 +145,9 @@ each, timed by ``/usr/bin/time``, two runs at a time on an otherwise idle
 8-core machine. Each deck was written and run by the study script, for R2 as
 ``benches/study/plain.sh build/me/rate/r2 mos_tt 27 1.2 benches/clkgen.sp
 build/extracted/bbg_clkgen.spice``. The extracted netlists are those that
-``signoff extract`` wrote for the final layouts (``bbg_clkgen`` with 1,522
-wiring capacitors).
+``signoff extract`` wrote for the layouts with their final sizes
+(``bbg_clkgen`` with 1,522 wiring capacitors), before the Metal1 notch fill
+of the delay cells, which left the clock bench's figures unchanged.
 
 The stand-in for the whole generator holds two clock generators, the
 amplifier and its bias, 795 transistors, all extracted. The generator is
