@@ -6,12 +6,12 @@ import sys
 BUILT = {
     ("place", "pair"): "jinzu.place_pair",
     ("check", "bbg"): "jinzu.check",
+    ("size", "amp"): "jinzu.size_amp",
 }
 
 # subcommands of the tool that are not written yet, with their pending keys
 PLANNED = {
     ("lut", None): "jinzu:lut",
-    ("size", "amp"): "jinzu:size_amp",
     ("size", "adder"): "jinzu:size_adder",
     ("size", "pump"): "jinzu:size_pump",
     ("mismatch", "amp"): "jinzu:mismatch_amp",

@@ -3,7 +3,7 @@ import pytest
 from jinzu.cli import PLANNED, main
 
 
-@pytest.mark.parametrize("words", [["lut", "sg13_lv_nmos"], ["size", "amp"], ["size", "adder"],
+@pytest.mark.parametrize("words", [["lut", "sg13_lv_nmos"], ["size", "adder"],
                                    ["size", "pump"], ["mismatch", "amp"], ["place", "caps"]])
 def test_unbuilt_command_fails_with_one_line(words, capsys):
     assert main(words) == 2

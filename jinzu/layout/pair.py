@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from jinzu import tomlfile
-from jinzu.layout import kit
+from jinzu.layout import kit, schematic
 
 UNIT_GAP = 0.30
 RING_GAP = 0.40
@@ -93,8 +93,13 @@ def request_from_spec(path, cell, name):
     entry = found[0]
     try:
         a, b = entry["a"], entry["b"]
+        if "w" in entry or "l" in entry:
+            w, l = entry["w"], entry["l"]
+        else:
+            w, l = unit_size(spec.get("schematics", "design/{cell}.spice").format(cell=cell), cell, name,
+                             list(a.get("instances", [])) + list(b.get("instances", [])))
         return PairRequest(
-            cell=cell, name=name, device=entry["device"], w=entry["w"], l=entry["l"],
+            cell=cell, name=name, device=entry["device"], w=w, l=l,
             pattern=entry.get("pattern", "ABBA"), dummies=entry.get("dummies", 2),
             guard=entry.get("guard", True),
             gate_a=a["gate"], gate_b=b["gate"], drain_a=a["drain"], drain_b=b["drain"],
@@ -103,6 +108,28 @@ def request_from_spec(path, cell, name):
         ).check()
     except KeyError as error:
         raise PairError(f"{path}: pair {cell}/{name} has no {error.args[0]}") from None
+
+
+def unit_size(path, cell, name, instances):
+    """w and l of a pair's unit as the schematic draws it; every unit must be the same."""
+    if not instances:
+        raise PairError(f"pair {cell}/{name} names no instances, so its size can't be read from {path}")
+    try:
+        _, devices = schematic.read(path, cell)
+    except schematic.SchematicError as error:
+        raise PairError(str(error)) from None
+    sizes = set()
+    for instance in instances:
+        if instance not in devices:
+            raise PairError(f"pair {cell}/{name}: {instance} is not in {path}")
+        device = devices[instance]
+        sizes.add((f"{kit.um(device.w):g}u", f"{kit.um(device.l):g}u", device.ng))
+    if len(sizes) != 1:
+        raise PairError(f"pair {cell}/{name}: the units differ in {path}: {sorted(sizes)}")
+    w, l, ng = sizes.pop()
+    if ng != 1:
+        raise PairError(f"pair {cell}/{name}: a unit has ng={ng} in {path}; a unit is one finger")
+    return w, l
 
 
 @dataclass
