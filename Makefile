@@ -40,8 +40,13 @@ test: pytest check signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# own checks that signoff does not make: placement and antenna
-check: layouts
+# operating points of bbg_bias and bbg_amp predicted by the sizer, which the prediction score reads
+build/size/bbg_amp.json: $(JINZU_SOURCES) specs/bbg.toml design/bbg_bias.spice design/bbg_amp.spice
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m jinzu size amp --spec specs/bbg.toml --check
+
+# own checks that signoff does not make: placement, antenna and the prediction score
+check: layouts build/size/bbg_amp.json
 	$(PYTHON) -m jinzu check bbg
 
 signoff: layouts

@@ -73,3 +73,54 @@ A cell that cannot be judged fails and is never skipped. This covers a missing o
 Without options, ``jinzu check bbg`` runs the placement check (see Placement, section Placement check) and then the antenna check, prints the lines of both and exits with 1 when either fails. ``--only placement`` or ``--only antenna`` runs one of them. Each cell takes about 3 s of runner time (``jinzu check bbg --only antenna`` on the layouts of ``make layouts``, 6.5 s for ``bbg_bias`` and ``bbg_amp``, both with 0 violations).
 
 The check is covered by pytest cases that draw a 0.13 um by 0.15 um gate with the ``klayout`` module in a temporary folder and run the kit's deck on it: with a Metal1 plate that sets the ratio 1 % under the Ant.b limit (passes), 1 % over it (fails, and the reported ratio must equal the drawn areas' ratio within 0.1 %), and with a Metal2 plate far past it (fails). The cases for inputs that cannot be judged and for the counts replace the runner with a small script that writes a given database.
+
+Prediction score
+----------------
+
+``jinzu size amp`` predicts the operating point of every transistor of ``bbg_bias`` and ``bbg_amp`` from gm/ID tables. The prediction score compares those figures with an ngspice ``op`` of the same circuit, so that the tables and the sizer are judged on the design they sized. The target is gm within 15 % of the simulation at every corner. The drain current is compared as well, and its error is printed but not judged.
+
+The predictions hold the amplifier in the closed DC loop of its testbench (Amplifier and bias, section Testbench). INP sits at VBIAS, the loop holds X and INN at VBIAS and VAMP at VDD/2, 1 uA flows into VAMP, RST_N is high, and the bias takes 1 uA from a supply of the same voltage as the amplifier. The file is a JSON object with three members.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Member
+     - Contents
+   * - ``generator``
+     - the command that wrote the file
+   * - ``corners``
+     - one object per corner name, with ``process`` (tt, ss, ff, sf or fs), ``temp`` in C and ``vdd`` in V
+   * - ``devices``
+     - one object per transistor, named ``CELL.INSTANCE`` as in ``bbg_amp.XMN``, holding one object per corner with ``id`` in A, ``gm`` in S and ``vgs``, ``vds`` and ``vsb`` in V, all of them magnitudes for the PMOS devices as well
+
+For each corner of the file, the score writes a deck into ``build/score/<corner>/`` beside a copy of the kit's ``.spiceinit``. The deck takes the kit's low-voltage MOS corner section, the ``[spice]`` options of the signoff configuration, the temperature and VDD of the corner, the schematics of both cells and the element lines of the amplifier testbench. The bench's parameters are set again to the closed-loop case before the ``op``, so a change of their defaults cannot move the operating point. ngspice runs with one thread and two corners at a time. For every transistor, ``ids``, ``gm``, ``gds``, ``vgs``, ``vds`` and ``vsb`` are read from the PSP instance inside the kit's subcircuit, which reports them as magnitudes for both device types. The voltages of INP, INN and VAMP are read too, and the offset INN - INP is printed for each corner.
+
+The error of a figure is the predicted value divided by the simulated one, less one. A device misses when its gm error is larger than 15 % in magnitude at any corner, and its worst corner is the one with the largest gm error. A miss that is accepted for now stands in the pending list as a project row with the key ``jinzu:score:CELL.INSTANCE``, whose reason gives the worst gm error and its corner. Like the rows of the sign-off, a row must be removed once its device no longer misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Line
+     - Meaning
+   * - ``corner <name>: ...``
+     - The corner section, temperature and VDD of one run, the offset and the run folder.
+   * - Table
+     - For every device and corner, the predicted and simulated ID and gm and both errors.
+   * - ``PASS prediction <device>: ...``
+     - The gm error is within 15 % at every corner. The worst corner is named.
+   * - ``MISS prediction <device>: ...``
+     - The device misses and its pending row is present. This does not fail the score.
+   * - ``FAIL prediction <device>: ...``
+     - The device misses without a pending row, or it has a row but does not miss, or a ``jinzu:score:`` row names a device of neither cell.
+   * - ``FAIL prediction: <reason>``
+     - The score could not be made.
+   * - ``prediction score passed: ...`` or ``failed: ...``
+     - Last line, with the counts and the worst gm error of all devices and corners.
+
+The score cannot be made, and fails, when the predictions file is missing, is not JSON, lacks a member, a device of the schematics or a corner of a device, holds a value that is not a finite number, or has no corner for one of the specification's corners, matched by process, temperature and VDD. It also fails on an unreadable configuration, schematic, testbench or pending list, a pending row given twice or without a reason, ``PDK_ROOT`` without the kit, an ngspice that cannot start or exits with an error status, and an output that reports an error, holds no operating point, stops before its last line, or lacks, repeats or garbles any quantity of any transistor.
+
+``jinzu check bbg --only prediction`` runs the score alone. ``--predictions FILE`` and ``--pending FILE`` replace the defaults ``build/size/bbg_amp.json`` and ``signoff/pending``, and ``--score-dir DIR`` moves the run folders. ``--rst FILE`` also writes the table as an RST grid table whose first line names the command that generated it. Cell names on the command line do not narrow the score. ``make check`` first builds the predictions with ``jinzu size amp``, which is not built yet, so the score cannot pass until it is.
+
+The pytest cases replace ngspice with a script that answers the deck's print lines, and cover an error just past 15 % and just within it in both directions, the worst corner in both orders of the values, listed and unlisted misses, pending rows without a miss, and garbled, truncated or incomplete inputs. One case runs the real ``op`` at tt on the present schematics. It gives 2.615 uA for a side of the input pair, 1.114 uA for XMB2 and 14.93 uA for XMN, against 2.61, 1.11 and 14.9 uA in run S1 (Amplifier and bias, section Currents), and the case fails beyond 3 %. The same run at all three corners of an example file of ideal unit ratios (``jinzu check bbg --only prediction`` with that file) takes 0.6 s and gives offsets of +0.051 mV at tt, +0.613 mV at ss_cold_low and -0.344 mV at ff_hot_high.

@@ -1,23 +1,35 @@
-from jinzu import antenna, placement
+from pathlib import Path
 
-CHECKS = ("placement", "antenna")
+from jinzu import antenna, placement, score
+
+CHECKS = ("placement", "antenna", "prediction")
 
 
 def add_arguments(parser):
     parser.add_argument("cells", nargs="*", metavar="CELL",
                         help="cells to check (default: placement takes every cell named in a [[pair]] entry, "
-                             "antenna every cell of --config)")
+                             "antenna every cell of --config; the prediction score always takes bbg_bias and "
+                             "bbg_amp)")
     parser.add_argument("--gds", default="build/gds", metavar="DIR",
                         help="folder that holds CELL.gds for the placement check (default: build/gds)")
     parser.add_argument("--spec", default="specs/bbg.toml", metavar="FILE",
                         help="placement inputs with the [[pair]] entries (default: specs/bbg.toml)")
     parser.add_argument("--only", choices=CHECKS,
-                        help="run one check (default: placement, then antenna)")
+                        help="run one check (default: placement, antenna, then prediction)")
     parser.add_argument("--config", default="signoff/bbg.toml", metavar="FILE",
-                        help="signoff configuration whose cells and layouts the antenna check takes "
-                             "(default: signoff/bbg.toml)")
+                        help="signoff configuration whose cells and layouts the antenna check takes, and whose "
+                             "[spice] options and corners the prediction score takes (default: signoff/bbg.toml)")
     parser.add_argument("--run-dir", default="build/check/antenna", metavar="DIR",
                         help="folder for the antenna runs, one subfolder per cell (default: build/check/antenna)")
+    parser.add_argument("--predictions", default="build/size/bbg_amp.json", metavar="FILE",
+                        help="operating points predicted by jinzu size amp (default: build/size/bbg_amp.json)")
+    parser.add_argument("--pending", default="signoff/pending", metavar="FILE",
+                        help="open items with the jinzu:score: rows (default: signoff/pending)")
+    parser.add_argument("--score-dir", default="build/score", metavar="DIR",
+                        help="folder for the ngspice runs of the score, one subfolder per corner "
+                             "(default: build/score)")
+    parser.add_argument("--rst", metavar="FILE",
+                        help="also write the table of the prediction score as an RST grid table")
 
 
 def run(args):
@@ -32,4 +44,26 @@ def run(args):
         for line in report.lines():
             print(line, flush=True)
         passed = passed and report.passed
+    if args.only in (None, "prediction"):
+        passed = run_score(args) and passed
     return 0 if passed else 1
+
+
+def run_score(args):
+    report = score.score(args.predictions, args.pending, args.config, args.score_dir)
+    lines = report.lines()
+    for line in lines[:-1]:
+        print(line, flush=True)
+    passed = report.passed
+    if args.rst and report.problem is None:
+        command = (f"jinzu check bbg --only prediction --predictions {args.predictions} "
+                   f"--pending {args.pending} --rst {args.rst}")
+        try:
+            Path(args.rst).parent.mkdir(parents=True, exist_ok=True)
+            Path(args.rst).write_text(score.rst_table(report.rows, command))
+        except OSError as problem:
+            print(f"FAIL prediction: {args.rst} cannot be written: {problem}", flush=True)
+            lines[-1] = f"{score.FAILED}: the table was not written"
+            passed = False
+    print(lines[-1], flush=True)
+    return passed

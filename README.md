@@ -28,7 +28,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 | Command | State |
 |---|---|
 | `jinzu place pair --pattern ABBA --dummies 2 --guard` | built |
-| `jinzu check bbg` | built: the placement check and the antenna check; the device voltage check and the prediction score are not built |
+| `jinzu check bbg` | built: the placement check, the antenna check and the gm half of the prediction score; the device voltage check and the sigma(Vos) half of the score are not built |
 | `jinzu lut`, `jinzu size amp`, `jinzu size adder`, `jinzu size pump`, `jinzu mismatch amp`, `jinzu place caps` | not built; each exits with status 2 and has a row in `signoff/pending` |
 
 ## Repository
