@@ -6,11 +6,11 @@ import sys
 BUILT = {
     ("place", "pair"): "jinzu.place_pair",
     ("check", "bbg"): "jinzu.check",
+    ("lut", None): "jinzu.lut.command",
 }
 
 # subcommands of the tool that are not written yet, with their pending keys
 PLANNED = {
-    ("lut", None): "jinzu:lut",
     ("size", "amp"): "jinzu:size_amp",
     ("size", "adder"): "jinzu:size_adder",
     ("size", "pump"): "jinzu:size_pump",
@@ -40,7 +40,7 @@ def build_parser():
         sub.set_defaults(planned=key)
 
     for (name, target), module_name in BUILT.items():
-        sub = group(name).add_parser(target)
+        sub = commands.add_parser(name) if target is None else group(name).add_parser(target)
         module = importlib.import_module(module_name)
         module.add_arguments(sub)
         sub.set_defaults(module=module)
@@ -48,7 +48,9 @@ def build_parser():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
     args = build_parser().parse_args(argv)
+    args.argv = argv
     planned = getattr(args, "planned", None)
     if planned:
         words = " ".join(w for w in (args.command, getattr(args, "target", None)) if w)

@@ -3,7 +3,7 @@ import pytest
 from jinzu.cli import PLANNED, main
 
 
-@pytest.mark.parametrize("words", [["lut", "sg13_lv_nmos"], ["size", "amp"], ["size", "adder"],
+@pytest.mark.parametrize("words", [["size", "amp"], ["size", "adder"],
                                    ["size", "pump"], ["mismatch", "amp"], ["place", "caps"]])
 def test_unbuilt_command_fails_with_one_line(words, capsys):
     assert main(words) == 2
@@ -23,3 +23,10 @@ def test_unknown_command_is_refused():
     with pytest.raises(SystemExit) as stop:
         main(["route"])
     assert stop.value.code != 0
+
+
+def test_lut_is_built():
+    assert ("lut", None) not in PLANNED
+    with open("signoff/pending") as handle:
+        keys = {line.split()[0] for line in handle if line.strip() and not line.startswith("#")}
+    assert "jinzu:lut" not in keys

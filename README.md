@@ -29,7 +29,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 |---|---|
 | `jinzu place pair --pattern ABBA --dummies 2 --guard` | built |
 | `jinzu check bbg` | built: the placement check and the antenna check; the device voltage check and the prediction score are not built |
-| `jinzu lut`, `jinzu size amp`, `jinzu size adder`, `jinzu size pump`, `jinzu mismatch amp`, `jinzu place caps` | not built; each exits with status 2 and has a row in `signoff/pending` |
+| `jinzu lut DEVICE --L A:B --corners LIST` | built: ngspice sweeps of one transistor stored as tables, and the lookup `jinzu.lut` |
+| `jinzu size amp`, `jinzu size adder`, `jinzu size pump`, `jinzu mismatch amp`, `jinzu place caps` | not built; each exits with status 2 and has a row in `signoff/pending` |
 
 ## Repository
 
@@ -40,8 +41,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 | `design/` | SPICE schematic of every cell |
 | `layout/` | KLayout Python generators, one per cell |
 | `benches/` | ngspice testbenches |
-| `benches/study/` | plain ngspice runs outside CI: the stand-in for the rate and the crossing study of the clock generator |
+| `benches/study/` | runs outside CI: the stand-in for the rate, the crossing study of the clock generator, and the speed and interpolation error of the device tables |
 | `signoff/` | `bbg.toml`, the specification `bbg.limits.toml` (a copy of the locked table, never edited) and `pending` |
 | `views/` | symbol, LEF and Verilog-A model (not generated yet) |
-| `doc/` | design notes, the design review table and studies, among them the transient settings and the crossing study |
+| `doc/` | design notes, the design review table and studies, among them the transient settings, the crossing study and the device tables |
 | `tests/` | pytest, `cases/`, `fixtures/` and `faults/` |
