@@ -1,4 +1,4 @@
-# make       builds every layout and netlist from source
+# make       builds the tables, sizes the amplifier, and builds every layout and netlist from source
 # make test  runs pytest and the own checks, then signoff run signoff/bbg.toml whole
 
 PYTHON ?= python3
@@ -16,10 +16,24 @@ PAIRS := input load
 GDS := $(CELLS:%=build/gds/%.gds)
 PAIR_GDS := $(PAIRS:%=build/gds/bbg_amp__pair_%.gds)
 JINZU_SOURCES := $(wildcard jinzu/*.py jinzu/*/*.py)
+DEVICES := sg13_lv_nmos sg13_lv_pmos
+TABLE_CORNERS := tt.27 ss.-40 ff.125
+TABLES := $(foreach device,$(DEVICES),$(TABLE_CORNERS:%=build/lut/$(device).%.npz))
+JOBS ?= $(shell nproc)
 
-.PHONY: all layouts views test pytest check signoff clean
+.PHONY: all tables sizes layouts views test pytest check signoff clean
 
-all: layouts views
+all: tables sizes layouts views
+
+# gm/ID tables at the corners of [[amp.corner]] in specs/bbg.toml, one command per device
+tables: $(TABLES)
+
+build/lut/%.tt.27.npz build/lut/%.ss.-40.npz build/lut/%.ff.125.npz: $(wildcard jinzu/lut/*.py)
+	$(PYTHON) -m jinzu lut $* --L 0.13:12 --corners tt@27,ss@-40,ff@125 --jobs $(JOBS) --output build/lut --run-dir build/lut/run-$*
+
+# writes the amplifier's and the bias's sizes into their schematics
+sizes: $(TABLES)
+	$(PYTHON) -m jinzu size amp --spec specs/bbg.toml
 
 layouts: $(GDS) $(PAIR_GDS)
 
@@ -41,7 +55,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # operating points of bbg_bias and bbg_amp predicted by the sizer, which the prediction score reads
-build/size/bbg_amp.json: $(JINZU_SOURCES) specs/bbg.toml design/bbg_bias.spice design/bbg_amp.spice
+# and fails when the schematics hold other sizes than the sizer's
+build/size/bbg_amp.json: $(TABLES) $(JINZU_SOURCES) specs/bbg.toml signoff/bbg.toml design/bbg_bias.spice design/bbg_amp.spice
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m jinzu size amp --spec specs/bbg.toml --check
 

@@ -49,9 +49,10 @@ RST_N    input      reset, active low, pulls VAMP to VSS
 Bias
 ----
 
-IBIAS flows into the diode XMB1 (2u/4u), which XMB2 mirrors into the PMOS
-diode XMB3. XMB4 mirrors that current into XMB5, a diode-connected NMOS of
-exactly the unit size of the input pair (w=6u l=7.2u). VBIAS is therefore
+IBIAS flows into the diode XMB1 (w=1.2u l=4u), which XMB2 mirrors into the
+PMOS diode XMB3 (w=4.6u l=4u). XMB4 mirrors that current into XMB5, a
+diode-connected NMOS of exactly the unit size of the input pair
+(w=5.2u l=8.3u). VBIAS is therefore
 the gate voltage at which one unit carries IBIAS, and every NMOS in the
 amplifier whose gate sits at VBIAS, with its source on VSS, carries IBIAS
 times its number of units. The bias draws three times IBIAS from its supply
@@ -62,7 +63,8 @@ Input stage
 
 Each side of the pair is two units in parallel (XM1A and XM1B on INN, XM2A
 and XM2B on INP), so each side carries 2 x IBIAS when INN equals VBIAS. The
-loads XM3A, XM3B (diode) and XM4A, XM4B are PMOS units of w=6u l=3u.
+loads XM3A, XM3B (diode) and XM4A, XM4B are PMOS units of w=4.8u l=3.2u.
+All sizes of both cells are written by ``jinzu size amp`` (Amplifier sizing).
 
 The pair has no tail source. INP is held at VBIAS and the loop holds INN
 within the offset of VBIAS, so the common-mode input never moves and the
@@ -70,28 +72,28 @@ replica in ``bbg_bias`` defines the pair current alone. A tail would add no
 rejection here and would cap the current of each side at the tail current.
 Without it, a large input step raises the INN side current exponentially
 rather than steering a fixed current, which the sink path below relies on,
-and the sources need no headroom (D1 sits at 0.39 V at ss_cold_low in run
-S1).
+and the sources need no headroom (D1 sat at 0.39 V at ss_cold_low in run S1,
+on the earlier sizes).
 
-The two INN units load X with 0.48 pF (``cgg`` in run S1 at tt), which the
-adder's noise gain must allow for. This capacitance limits the size of the
+The two INN units load X with 0.525 pF at tt by the tables (run Z1 of
+Amplifier sizing), which the adder's noise gain must allow for. This capacitance limits the size of the
 pair unit (see Sizing history).
 
 Output stage and the class-AB sink
 ----------------------------------
 
-XMP (w=44u l=2u ng=11) is driven from CMP and sources current into VAMP.
-XMN (w=14u l=2u ng=7) sinks current and is driven from D5, not from CMP. The
+XMP (w=36u l=2u ng=9) is driven from CMP and sources current into VAMP.
+XMN (w=16u l=2u ng=8) sinks current and is driven from D5, not from CMP. The
 current into D5 is built as follows:
 
-* XM5 (w=12u l=3u ng=4, the width of one load side) copies the INN side
+* XM5 (w=9.6u l=3.2u ng=4, the width of one load side) copies the INN side
   current.
-* XMS (w=12u l=9.6u ng=2, 1.5 units in fingers of the unit's 6 um width,
-  gate on INP) removes three quarters of the INP side current.
+* XMS (w=10.4u l=11.1u ng=2, 1.5 units in fingers of the unit's 5.2 um
+  width, gate on INP) removes three quarters of the INP side current.
 * The difference, 0.5 x IBIAS at balance, flows into the diode XM6
-  (w=1u l=2u), which XMN mirrors with a ratio of 14.
+  (w=1u l=2u), which XMN mirrors with a ratio of 16.
 
-By the unit ratios XMN carries 7 x IBIAS at balance and XMP the same less
+By the unit ratios XMN carries 8 x IBIAS at balance and XMP the same less
 the 1 uA load. The mirror errors roughly double both (see Currents), and the
 width of XMP is chosen for the current it actually carries, so that its
 current per square and its VSG stay close to those of the load. When X
@@ -141,13 +143,21 @@ Figure                 Unit    Condition
 Runs
 ----
 
-Every figure below names one of these runs. E1, S1 and S2 are on the
-present sizes. H1 to H3 are on earlier or candidate sizes and are quoted
-under Sizing history only.
+Every figure below names one of these runs. E2 is on the present sizes,
+written by ``jinzu size amp`` (run Z1 of Amplifier sizing). E1, S1 and S2
+are on the earlier sizes of the hand calculation (pair unit w=6u l=7.2u, load
+unit w=6u l=3u, XMN w=14u ng=7, XMP w=44u ng=11, XMB1 to XMB4 w=2u l=4u), on
+which the design calculation below was made. H1 to H3 are on still earlier or
+candidate sizes and are quoted under Sizing history only.
 
 ====  ========================================================================
 Run   What was run
 ====  ========================================================================
+E2    ``signoff sim signoff/bbg.toml amp``: the ``amp`` bench on the
+      extracted netlists of the present sizes at tt, ss_cold_low and
+      ff_hot_high, with ``amp_offset_mismatch`` over 100 mismatch samples at
+      tt and signoff's fixed seeds; the cell areas from ``signoff run
+      signoff/bbg.toml --only drc,lvs,pex`` on the same layouts
 E1    ``signoff run signoff/bbg.toml`` from the project's root: the ``amp``
       bench on the extracted netlists of ``bbg_bias`` and ``bbg_amp`` at tt,
       ss_cold_low and ff_hot_high, the row ``amp_offset_mismatch`` with 100
@@ -175,31 +185,35 @@ H3    the nominal corners and H1 on a copy of the schematics, outside the
 Results
 -------
 
-Figures from run E1 on the extracted netlists. In the same run,
-``amp_offset_mismatch`` gives a mean of +0.08 mV and a sigma of 0.68 mV over
-100 samples at tt, so mean less and plus three sigma are -1.95 mV and
-+2.11 mV against the limits of -3 and +3 mV. The cell areas are 220.3 um2
-for ``bbg_bias`` and 2307.8 um2 for ``bbg_amp``.
+Figures from run E2 on the extracted netlists of the present sizes. In the
+same run, ``amp_offset_mismatch`` gives a mean of +0.04 mV and a sigma of
+0.797 mV over 100 samples at tt, so mean less and plus three sigma are
+-2.35 mV and +2.43 mV against the limits of -3 and +3 mV. The cell areas are
+268.5 um2 for ``bbg_bias`` and 2191.5 um2 for ``bbg_amp``. The figures of
+run E1 on the earlier sizes follow each for comparison.
 
-=====================  ======  =======  ===========  ===========
-Figure                 Unit    tt       ss_cold_low  ff_hot_high
-=====================  ======  =======  ===========  ===========
-``gain_db``            dB      65.60    63.33        65.63
-``offset_mv``          mV      +0.052   +0.613       -0.343
-``fc_khz``             kHz     448.8    428.9        374.0
-``pm_deg``             deg     63.5     65.7         62.7
-``iq_ua``              uA      21.92    12.51        26.12
-``ibias_ua``           uA      3.24     2.93         3.36
-``isink_ua``           uA      110.5    118.0        86.4
-``isource_ua``         uA      564.8    252.0        618.1
-``vout_low_mv``        mV      1.26     0.99         2.00
-``vout_high_drop_mv``  mV      0.64     0.78         1.28
-``reset_mv``           mV      0.158    0.295        0.179
-=====================  ======  =======  ===========  ===========
+=====================  ======  =================  =================  =================
+Figure                 Unit    tt, E2 (E1)        ss_cold_low        ff_hot_high
+=====================  ======  =================  =================  =================
+``gain_db``            dB      64.70 (65.60)      62.39 (63.33)      64.81 (65.63)
+``offset_mv``          mV      -0.033 (+0.052)    +0.546 (+0.613)    -0.497 (-0.343)
+``fc_khz``             kHz     430.4 (448.8)      431.9 (428.9)      351.2 (374.0)
+``pm_deg``             deg     67.1 (63.5)        68.7 (65.7)        66.3 (62.7)
+``iq_ua``              uA      23.05 (21.92)      13.86 (12.51)      26.91 (26.12)
+``ibias_ua``           uA      3.21 (3.24)        2.97 (2.93)        3.30 (3.36)
+``isink_ua``           uA      109.9 (110.5)      118.0 (118.0)      86.2 (86.4)
+``isource_ua``         uA      460.2 (564.8)      205.5 (252.0)      502.6 (618.1)
+``vout_low_mv``        mV      1.20 (1.26)        0.93 (0.99)        1.89 (2.00)
+``vout_high_drop_mv``  mV      0.78 (0.64)        0.96 (0.78)        1.78 (1.28)
+``reset_mv``           mV      0.158 (0.158)      0.295 (0.295)      0.179 (0.179)
+=====================  ======  =================  =================  =================
 
 Design calculation
 ------------------
 
+This calculation was made on the earlier sizes listed under Runs, and its
+figures are theirs. ``jinzu size amp`` repeats it from the device tables for
+the present sizes, and Amplifier sizing compares its figures with run E2.
 The hand figures are for tt unless a corner is named. Small-signal
 quantities (gm, gds, VT, cgg) are read from the operating point of run S1,
 and the figures they predict are compared with run E1, which measures them
@@ -393,7 +407,13 @@ ss_cold_low, with 0.9 V of gate drive, it is 0.295 mV.
 Sizing history
 --------------
 
-The earlier sizes (pair and XMB5 unit w=4u l=4.8u, load unit w=4u l=2u) gave
+The present sizes are written by ``jinzu size amp`` from the offset budget,
+gm/ID choices and rows of Amplifier sizing. It kept the offset budget of the
+hand sizes and chose a smaller load, a longer pair unit of about the same
+area, and a sink mirror ratio of 16 in place of 14. The hand sizes below are
+those of runs E1 and S1.
+
+The first sizes (pair and XMB5 unit w=4u l=4.8u, load unit w=4u l=2u) gave
 sigma(Vos) of 1.11, 1.06 and 1.17 mV at tt, ss_cold_low and ff_hot_high
 (H1), above the 1 mV target. The candidates scale the pair unit (with XMB5)
 or the load unit, or both, in area at the same W/L. All figures below are
@@ -425,12 +445,14 @@ Limitations
 -----------
 
 The quiescent current is set by a difference of two mirror currents, so it
-is 1.8 times the ideal ratios and sensitive to mismatch of XM5, XMS and XM6.
-Run E1 leaves 3.9 uA of margin to 30 uA at ff_hot_high, and no mismatch run
-of ``iq_ua`` at ff_hot_high has been made on the present sizes.
+is 1.8 times the ideal ratios on the earlier sizes and sensitive to mismatch
+of XM5, XMS and XM6. Run E2 leaves 3.1 uA of margin to 30 uA at ff_hot_high,
+and no mismatch run of ``iq_ua`` at ff_hot_high has been made on the present
+sizes.
 
-``isink_ua`` at ff_hot_high is 86.4 uA against its limit of 80 uA (E1), the
-closest of the drive figures.
+``isink_ua`` at ff_hot_high is 86.2 uA against its limit of 80 uA (E2), the
+closest of the drive figures. At 125 C and 0.9 V the sizer predicts 73.5 uA
+at ff (Amplifier sizing, Supply ends), below the limit.
 
 The offset at ff_hot_high is set mostly by the leakage of XMR1 into CMP,
 which the hand calculation reads from S1 rather than deriving.

@@ -207,30 +207,37 @@ and -1.51 % and -1.68 % for the PMOS.
 Table generation
 ----------------
 
-Run G1 made the tables that the sizing reads, for both devices at tt and
-27 C, ss and -40 C and ff and 125 C, with ``--L 0.13:10`` (12 lengths), the
-default widths and the fine grid. It ran ``benches/study/lut_speed.sh 4``,
-which calls ``python3 -m jinzu lut DEVICE --L 0.13:10 --corners
-tt@27,ss@-40,ff@125 --jobs 4`` for each device. This is a benchmark run on this
-machine, with 8 cores shared with other work and four ngspice runs at a time,
-and not a timed test. CI does not run it.
+Run G2 made the tables that ``make tables`` builds for the sizing, for both
+devices at tt and 27 C, ss and -40 C and ff and 125 C, with ``--L 0.13:12``
+(13 lengths), the default widths and the fine grid. It ran
+``benches/study/lut_speed.sh 4``, which calls ``python3 -m jinzu lut DEVICE
+--L 0.13:12 --corners tt@27,ss@-40,ff@125 --jobs 4`` for each device. This is
+a benchmark run on this machine, with 8 cores shared with other work and four
+ngspice runs at a time, and not a timed test. CI does not run it. Run G1 was
+the same script with ``--L 0.13:10`` (12 lengths), before the sizing needed
+lengths beyond 10 um.
 
-======  ====  ============  ==========  ===============  ========  ===================
-Device  Runs  Table points  Core-s      Points per       Wall (s)  Files (MB)
-                            of ngspice  core-second
-======  ====  ============  ==========  ===============  ========  ===================
-NMOS    180   3,690,360     110.1       33,509           32.0      37.91, 37.82, 37.56
-PMOS    180   3,690,360     106.3       34,709           31.3      41.45, 41.44, 41.68
-Both    360   7,380,720     216.4       34,107           63.3      237.9
-======  ====  ============  ==========  ===============  ========  ===================
+======  ===  ====  ============  ==========  ===============  ========  ===================
+Device  Run  Runs  Table points  Core-s      Points per       Wall (s)  Files (MB)
+                                 of ngspice  core-second
+======  ===  ====  ============  ==========  ===============  ========  ===================
+NMOS    G2   195   3,997,890     120.0       33,311           35.0      41.06, 40.97, 40.66
+PMOS    G2   195   3,997,890     117.8       33,945           34.9      44.73, 44.79, 44.99
+Both    G2   390   7,995,780     237.8       33,624           69.9      257.2
+NMOS    G1   180   3,690,360     110.1       33,509           32.0      37.91, 37.82, 37.56
+PMOS    G1   180   3,690,360     106.3       34,709           31.3      41.45, 41.44, 41.68
+Both    G1   360   7,380,720     216.4       34,107           63.3      237.9
+======  ===  ====  ============  ==========  ===============  ========  ===================
 
 A table point is one bias point with all its quantities, 20,502 of them in a
 run, which takes about 0.6 core-s. The core-seconds are the user and system
 time of the ngspice processes. The wall time runs from the first ngspice run
-to the last. The script as a whole took 75.3 s, which adds the start of
-Python and the assembly and compression of the six files. The float32 arrays
-compress only to 76 to 85 % of their size, because the low bits of every
-value differ. Each file holds 1.23 million bias points.
+to the last. The script as a whole took 83.2 s in G2 (75.3 s in G1), which
+adds the start of Python and the assembly and compression of the six files.
+The time for the three corners of both devices is therefore about 4 core-
+minutes, or a little over 2 minutes on two cores. The float32 arrays compress
+only to 76 to 85 % of their size, because the low bits of every value differ.
+Each file holds about 1.33 million bias points in G2.
 
 Test tables
 -----------

@@ -13,6 +13,7 @@ from jinzu.lut import OutOfTable, load
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 GRID = 0.1
+SUPPLY_ROW = "jinzu:size_amp:supply_ends"
 SATURATION_MARGIN = 0.05
 
 
@@ -27,6 +28,8 @@ def add_arguments(parser):
                         help="folder of the gm/ID tables (default: the spec's tables entry)")
     parser.add_argument("--predictions", default="build/size/bbg_amp.json", metavar="FILE",
                         help="operating points predicted at the spec's corners (default: build/size/bbg_amp.json)")
+    parser.add_argument("--pending", default="signoff/pending", metavar="FILE",
+                        help=f"open items, where {SUPPLY_ROW} lists rows missed at a supply end (default: signoff/pending)")
     parser.add_argument("--check", action="store_true",
                         help="write nothing into design/; fail if the schematics hold other sizes")
 
@@ -64,8 +67,8 @@ def snap(value, step=GRID):
     return round(round(value / step) * step, 6)
 
 
-def root(function, low, high, what, count=80):
-    """Bisection for a function that changes sign between low and high."""
+def root(function, low, high, what, tolerance=1e-7, count=100):
+    """False position with the Illinois step, for a function that changes sign between low and high."""
     f_low, f_high = function(low), function(high)
     if f_low == 0:
         return low
@@ -73,14 +76,25 @@ def root(function, low, high, what, count=80):
         return high
     if (f_low > 0) == (f_high > 0):
         raise SizingError(f"{what}: no solution between {low:.4g} and {high:.4g}")
+    side = 0
     for _ in range(count):
-        middle = 0.5 * (low + high)
+        middle = (low * f_high - high * f_low) / (f_high - f_low)
         f_middle = function(middle)
+        if f_middle == 0 or high - low < tolerance:
+            return middle
         if (f_middle > 0) == (f_low > 0):
             low, f_low = middle, f_middle
+            if side == -1:
+                f_high /= 2
+            side = -1
         else:
-            high = middle
-    return 0.5 * (low + high)
+            high, f_high = middle, f_middle
+            if side == 1:
+                f_low /= 2
+            side = 1
+        if abs(high - low) < tolerance:
+            return middle
+    raise SizingError(f"{what}: no convergence in {count} steps between {low:.6g} and {high:.6g}")
 
 
 class Corner:
@@ -150,10 +164,11 @@ def read_rows(path, cell):
 def size_for(corner, model, gm_id, current, l, vds, finger_max, checked=True):
     """Width of a single finger; the table's width axis is followed until the width settles."""
     table = corner.tables[model]
+    low, high = table.widths[0], table.widths[-1]
     w = min(4.0, finger_max)
     for _ in range(20):
         try:
-            sized = table.size(gm_id=gm_id, id=current, l=l, w_finger=w, vds=vds, vsb=0.0)
+            sized = table.size(gm_id=gm_id, id=current, l=l, w_finger=min(max(w, low), high), vds=vds, vsb=0.0)
         except OutOfTable as error:
             raise SizingError(f"{model} at L = {l} um for gm/ID = {gm_id}: {error}") from error
         if sized.w > finger_max:
@@ -164,6 +179,9 @@ def size_for(corner, model, gm_id, current, l, vds, finger_max, checked=True):
         if abs(sized.w - w) < 1e-3:
             break
         w = sized.w
+    if checked and not low <= sized.w <= high:
+        raise SizingError(f"{model} at L = {l} um for gm/ID = {gm_id}: W = {sized.w:.2f} um is outside the "
+                          f"table's widths, {low} to {high} um")
     return sized.w
 
 
@@ -391,13 +409,15 @@ def size_output(design, amp, corners, rows):
     raise SizingError(f"no sink mirror ratio meets the amplifier's rows: {lines}")
 
 
-def row_misses(results, rows, margin):
+def row_misses(results, rows, margins):
+    """Rows missed by predicted figures; a margin scales a row's limit towards the safe side."""
     misses = []
     for corner, values in results.items():
         for figure, (low, high, name) in rows.items():
             if figure not in values:
                 continue
             value = values[figure]
+            margin = margins.get(figure, 1.0)
             if low is not None and value < (low * margin if low > 0 else low / margin):
                 misses.append(f"{name} {value:.4g} at {corner}")
             if high is not None and value > (high / margin if high > 0 else high * margin):
@@ -492,7 +512,7 @@ def run(args):
         paths = {"amp": f"design/{amp['cell']}.spice", "bias": f"design/{amp['bias_cell']}.spice"}
 
         design = size(amp, corners)
-        sized = {name for part, name in design.sizes if part == "amp"}
+        sized = {name for part, name in design.sizes if part == "amp"} | {"XMP", "XMN"}
         for name, other in other_devices(paths["amp"], amp["cell"], sized).items():
             if not name.startswith(("XMI", "XMR")):
                 raise SizingError(f"{paths['amp']}: {name} is neither sized nor a reset switch")
@@ -506,7 +526,7 @@ def run(args):
                 probe = corner.with_supply(vdd)
                 figures_at, clamped = drive(probe, design.sizes, amp, vdd)
                 ends[probe.name] = {**figures(operate(probe, design.sizes, amp, vdd), amp), **figures_at}
-        unmet = row_misses(ends, rows, 1.0)
+        unmet = row_misses(ends, rows, {})
 
         predictions = {"generator": generator, "corners": {}, "devices": {}}
         for corner in corners:
@@ -528,6 +548,18 @@ def run(args):
         return 1
 
     report(design, results, ends, unmet)
+    try:
+        listed = pending_keys(args.pending)
+    except SizingError as error:
+        print(f"jinzu size amp: {error}", file=sys.stderr)
+        return 1
+    if unmet and SUPPLY_ROW not in listed:
+        print(f"jinzu size amp: rows missed at a supply end and no row {SUPPLY_ROW} in {args.pending}", file=sys.stderr)
+        return 1
+    if not unmet and SUPPLY_ROW in listed:
+        print(f"jinzu size amp: {args.pending} lists {SUPPLY_ROW} but every row is met at both supply ends",
+              file=sys.stderr)
+        return 1
     os.makedirs(os.path.dirname(args.predictions) or ".", exist_ok=True)
     with open(args.predictions, "w") as handle:
         json.dump(predictions, handle, indent=1, sort_keys=True)
@@ -536,16 +568,26 @@ def run(args):
         with open(path) as handle:
             if handle.read() != text:
                 differ.append(path)
-        if not args.check:
+    if not args.check:
+        for path in differ:
             with open(path, "w") as handle:
-                handle.write(text)
+                handle.write(texts[path])
     if args.check and differ:
         print(f"jinzu size amp: the sizes in {', '.join(differ)} differ from the sizer's; run it without --check",
               file=sys.stderr)
         return 1
-    print(f"predictions written to {args.predictions}; schematics {'checked' if args.check else 'written'}: "
-          f"{', '.join(texts)}")
+    state = "checked" if args.check else f"{len(differ)} of {len(texts)} rewritten"
+    print(f"predictions written to {args.predictions}; schematics {state}: {', '.join(texts)}")
     return 0
+
+
+def pending_keys(path):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path} cannot be read: {error}") from error
+    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")}
 
 
 def report(design, results, ends, unmet):
@@ -560,3 +602,5 @@ def report(design, results, ends, unmet):
         print(f"{name:<14} " + " ".join(f"{values[c]:10.3f}" for c in columns))
     for line in unmet:
         print(f"not met at a supply end: {line}")
+    if unmet:
+        print(f"listed in the open items as {SUPPLY_ROW} when the run passes")

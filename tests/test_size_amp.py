@@ -109,15 +109,15 @@ ROWS = {"isink_ua": (80, None, "amp_isink"), "iq_ua": (None, 30, "amp_iq"), "off
     ({"isink_ua": 84.1, "iq_ua": 28.5, "offset_mv": 0.96}, ["amp_offset"]),
 ])
 def test_rows_with_margin_just_past_each_limit(values, missed):
-    misses = size_amp.row_misses({"tt": values}, ROWS, 1.05)
+    misses = size_amp.row_misses({"tt": values}, ROWS, {"isink_ua": 1.05, "iq_ua": 1.05, "offset_mv": 1.05})
     assert [line.split()[0] for line in misses] == missed
 
 
 def test_worst_corner_is_named_in_either_order():
     one = {"isink_ua": 90.0, "iq_ua": 20.0, "offset_mv": 0.0}
     two = {"isink_ua": 70.0, "iq_ua": 20.0, "offset_mv": 0.0}
-    assert size_amp.row_misses({"a": one, "b": two}, ROWS, 1.0) == ["amp_isink 70 at b"]
-    assert size_amp.row_misses({"b": two, "a": one}, ROWS, 1.0) == ["amp_isink 70 at b"]
+    assert size_amp.row_misses({"a": one, "b": two}, ROWS, {}) == ["amp_isink 70 at b"]
+    assert size_amp.row_misses({"b": two, "a": one}, ROWS, {}) == ["amp_isink 70 at b"]
 
 
 def test_rows_read_from_the_configuration():
@@ -174,14 +174,14 @@ def test_kit_mismatch_without_kit_fails(monkeypatch, tmp_path):
 def test_rewrite_changes_only_sized_devices(tmp_path):
     path = tmp_path / "bbg_amp.spice"
     shutil.copy(ROOT / "design" / "bbg_amp.spice", path)
-    sizes = {"XMN": size_amp.Size("sg13_lv_nmos", 16.0, 2.0, 8)}
+    sizes = {"XMN": size_amp.Size("sg13_lv_nmos", 18.0, 2.0, 9)}
     text = size_amp.rewrite(path, sizes, "jinzu size amp --spec specs/bbg.toml")
     old = path.read_text().splitlines()
     new = text.splitlines()
     assert new[0].endswith("sizes written by jinzu size amp --spec specs/bbg.toml")
     changed = [(a, b) for a, b in zip(old[1:], new[1:]) if a != b]
     assert changed == [(next(line for line in old if line.startswith("XMN ")),
-                        "XMN VAMP D5 VSS VSS sg13_lv_nmos w=16u l=2u ng=8")]
+                        "XMN VAMP D5 VSS VSS sg13_lv_nmos w=18u l=2u ng=9")]
 
 
 def test_rewrite_of_an_absent_device_fails(tmp_path):

@@ -6,8 +6,8 @@ jinzu sizes and places analog blocks on IHP SG13G2. Its first design is `bbg`, a
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and netlist from source, and the views |
-| `make test` | runs pytest and `jinzu check bbg`, then `signoff run signoff/bbg.toml` whole |
+| `make` | builds the device tables, writes the sizes of `jinzu size amp` into the schematics, and builds every layout and netlist from source, and the views |
+| `make test` | runs pytest, builds the device tables, checks that the schematics hold the sizer's sizes, runs `jinzu check bbg`, then `signoff run signoff/bbg.toml` whole |
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. `.ci/run` installs what they need and calls `make test`.
 
