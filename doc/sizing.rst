@@ -37,6 +37,11 @@ Entry                  Value               Use
                                            must clear their rows
 ``corner``             tt, ss, ff          tt 27 C 1.2 V, ss -40 C 0.9 V, ff 125 C 1.32 V,
                                            the corners of the configuration
+``cx_max``             0.6 pF              largest gate capacitance of the INN units on X
+``drive_step``         100 mV              INN step of the drive figures, as in the bench
+``noise_gain``         3                   gain at which the crossover is taken
+``cl``                 100 pF              load on VAMP, with ``cc`` = 3 pF from VAMP to CMP
+                                           and ``ileak`` = 1 uA into VAMP, as in the bench
 =====================  ==================  ===================================================
 
 The tables are those of ``make tables``: both devices at tt 27 C, ss -40 C
@@ -198,6 +203,12 @@ the model itself.
 
 Limitations
 -----------
+
+In the source case CMP falls below the tables' first drain voltage of 25 mV
+at every corner and supply end, and D5 does too except at ff. The solve holds
+such a node at 25 mV and the sizer prints a note for each. ``isource_ua`` is
+therefore a little low, as the comparison above shows at ss. The sizer also
+fails when the INN units put more than ``cx_max`` (0.6 pF) on X.
 
 The tables hold tt, ss and ff only, so the sf and fs corners are not sized or
 predicted. The drive, swing and reset figures other than ``isink_ua`` and

@@ -105,7 +105,8 @@ class Corner:
         try:
             self.tables = {model: load(folder, model, process, temp) for model in (NMOS, PMOS)}
         except (OSError, ValueError) as error:
-            raise SizingError(f"tables for {process} at {temp} C in {folder}: {error}") from error
+            raise SizingError(f"tables for {process} at {temp} C in {folder}: {error} "
+                              f"(make tables builds those of the spec's corners)") from error
 
     def at(self, size, vgs, vds):
         table = self.tables[size.model]
@@ -526,7 +527,13 @@ def run(args):
                 probe = corner.with_supply(vdd)
                 figures_at, clamped = drive(probe, design.sizes, amp, vdd)
                 ends[probe.name] = {**figures(operate(probe, design.sizes, amp, vdd), amp), **figures_at}
+                if clamped:
+                    design.notes.append(f"{probe.name}: {' and '.join(sorted(set(clamped)))} held at the tables' "
+                                        f"first drain voltage of {LOW * 1e3:.1f} mV in a drive case")
         unmet = row_misses(ends, rows, {})
+        loaded = [name for name, values in {**results, **ends}.items() if values["cx_pf"] > amp["cx_max"] * 1e12]
+        if loaded:
+            raise SizingError(f"the INN units put more than {amp['cx_max'] * 1e12:g} pF on X at {', '.join(loaded)}")
 
         predictions = {"generator": generator, "corners": {}, "devices": {}}
         for corner in corners:
@@ -549,16 +556,9 @@ def run(args):
 
     report(design, results, ends, unmet)
     try:
-        listed = pending_keys(args.pending)
+        supply_ends_listed(unmet, pending_keys(args.pending), args.pending)
     except SizingError as error:
         print(f"jinzu size amp: {error}", file=sys.stderr)
-        return 1
-    if unmet and SUPPLY_ROW not in listed:
-        print(f"jinzu size amp: rows missed at a supply end and no row {SUPPLY_ROW} in {args.pending}", file=sys.stderr)
-        return 1
-    if not unmet and SUPPLY_ROW in listed:
-        print(f"jinzu size amp: {args.pending} lists {SUPPLY_ROW} but every row is met at both supply ends",
-              file=sys.stderr)
         return 1
     os.makedirs(os.path.dirname(args.predictions) or ".", exist_ok=True)
     with open(args.predictions, "w") as handle:
@@ -579,6 +579,14 @@ def run(args):
     state = "checked" if args.check else f"{len(differ)} of {len(texts)} rewritten"
     print(f"predictions written to {args.predictions}; schematics {state}: {', '.join(texts)}")
     return 0
+
+
+def supply_ends_listed(unmet, listed, path):
+    """A miss at a supply end must have its open item, and the item must name a miss."""
+    if unmet and SUPPLY_ROW not in listed:
+        raise SizingError(f"rows missed at a supply end and no row {SUPPLY_ROW} in {path}")
+    if not unmet and SUPPLY_ROW in listed:
+        raise SizingError(f"{path} lists {SUPPLY_ROW} but every row is met at both supply ends")
 
 
 def pending_keys(path):

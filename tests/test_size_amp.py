@@ -1,4 +1,3 @@
-import json
 import math
 import shutil
 from pathlib import Path
@@ -194,3 +193,31 @@ def test_rewrite_of_an_absent_device_fails(tmp_path):
 def test_root_without_a_sign_change_fails():
     with pytest.raises(size_amp.SizingError, match="no solution"):
         size_amp.root(lambda x: x + 2, 0, 1, "test")
+
+
+# misses at the supply ends and their open item
+
+def test_supply_end_miss_without_its_row_fails():
+    with pytest.raises(size_amp.SizingError, match="no row"):
+        size_amp.supply_ends_listed(["amp_isink 73.5 at ff@0.9V"], {"jinzu:lut"}, "pending")
+
+
+def test_supply_end_row_without_a_miss_fails():
+    with pytest.raises(size_amp.SizingError, match="every row is met"):
+        size_amp.supply_ends_listed([], {size_amp.SUPPLY_ROW}, "pending")
+
+
+def test_listed_supply_end_miss_passes():
+    size_amp.supply_ends_listed(["amp_isink 73.5 at ff@0.9V"], {size_amp.SUPPLY_ROW}, "pending")
+    size_amp.supply_ends_listed([], set(), "pending")
+
+
+def test_pending_keys_of_a_missing_file_fail(tmp_path):
+    with pytest.raises(size_amp.SizingError, match="cannot be read"):
+        size_amp.pending_keys(tmp_path / "absent")
+
+
+def test_unit_too_large_for_the_table_fails():
+    corner = square_corner()
+    with pytest.raises(size_amp.SizingError, match="no solution"):
+        size_amp.size_by_area(corner, "sg13_lv_nmos", 16.0, 1e-6, 900.0, 0.6, 8.0)
