@@ -10,6 +10,7 @@ from pathlib import Path
 
 from jinzu import tomlfile
 from jinzu.layout import schematic
+from jinzu.pending import PendingError, read as read_open_items
 from jinzu.placement import count
 
 FAILED = "prediction score failed"
@@ -338,25 +339,11 @@ def cover(predictions, devices, required):
 
 
 def read_pending(path):
-    path = Path(path)
     try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as problem:
-        raise ScoreError(f"{path} cannot be read: {problem}") from None
-    rows = {}
-    for line_number, line in enumerate(text.splitlines(), 1):
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        key, _, reason = line.strip().partition(" ")
-        if not key.startswith(ROW_PREFIX):
-            continue
-        device = key[len(ROW_PREFIX):]
-        if device in rows:
-            raise ScoreError(f"{path}:{line_number}: {key} is listed twice")
-        if not reason.strip():
-            raise ScoreError(f"{path}:{line_number}: {key} has no reason")
-        rows[device] = reason.strip()
-    return rows
+        rows = read_open_items(path)
+    except PendingError as problem:
+        raise ScoreError(str(problem)) from None
+    return {key[len(ROW_PREFIX):]: reason for key, reason in rows.items() if key.startswith(ROW_PREFIX)}
 
 
 # simulation

@@ -6,7 +6,7 @@ import re
 import sys
 from dataclasses import dataclass, field
 
-from jinzu import tomlfile
+from jinzu import pending, tomlfile
 from jinzu.layout import kit, schematic
 from jinzu.lut import OutOfTable, load
 
@@ -591,11 +591,9 @@ def supply_ends_listed(unmet, listed, path):
 
 def pending_keys(path):
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path} cannot be read: {error}") from error
-    return {line.split()[0] for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")}
+        return set(pending.read(path))
+    except pending.PendingError as error:
+        raise SizingError(str(error)) from error
 
 
 def report(design, results, ends, unmet):
