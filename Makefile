@@ -60,9 +60,10 @@ build/size/bbg_amp.json: $(TABLES) $(JINZU_SOURCES) specs/bbg.toml signoff/bbg.t
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m jinzu size amp --spec specs/bbg.toml --check
 
-# own checks that signoff does not make: placement, antenna and the prediction score
+# own checks that signoff does not make: placement, antenna, the prediction score of gm and that of sigma(Vos)
 check: layouts build/size/bbg_amp.json
 	$(PYTHON) -m jinzu check bbg
+	$(PYTHON) -m jinzu mismatch amp --spec specs/bbg.toml --samples 100,30,30 --jobs $(JOBS)
 
 signoff: layouts
 	$(SIGNOFF) run signoff/bbg.toml

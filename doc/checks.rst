@@ -121,6 +121,18 @@ The error of a figure is the predicted value divided by the simulated one, less 
 
 The score cannot be made, and fails, when the predictions file is missing, is not JSON, lacks a member, a device of the schematics or a corner of a device, holds a value that is not a finite number, or has no corner for one of the specification's corners, matched by process, temperature and VDD. It also fails on an unreadable configuration, schematic, testbench or pending list, a pending row given twice or without a reason, ``PDK_ROOT`` without the kit, an ngspice that cannot start or exits with an error status, and an output that reports an error, holds no operating point, stops before its last line, or lacks, repeats or garbles any quantity of any transistor.
 
-``jinzu check bbg --only prediction`` runs the score alone. ``--predictions FILE`` and ``--pending FILE`` replace the defaults ``build/size/bbg_amp.json`` and ``signoff/pending``, and ``--score-dir DIR`` moves the run folders. ``--rst FILE`` also writes the table as an RST grid table whose first line names the command that generated it. Cell names on the command line do not narrow the score. ``make check`` first builds the predictions with ``jinzu size amp``, which is not built yet, so the score cannot pass until it is.
+``jinzu check bbg --only prediction`` runs the score alone. ``--predictions FILE`` and ``--pending FILE`` replace the defaults ``build/size/bbg_amp.json`` and ``signoff/pending``, and ``--score-dir DIR`` moves the run folders. ``--rst FILE`` also writes the table as an RST grid table whose first line names the command that generated it. Cell names on the command line do not narrow the score. ``make check`` first builds the predictions with ``jinzu size amp --check`` (Amplifier sizing).
 
-The pytest cases replace ngspice with a script that answers the deck's print lines, and cover an error just past 15 % and just within it in both directions, the worst corner in both orders of the values, listed and unlisted misses, pending rows without a miss, and garbled, truncated or incomplete inputs. One case runs the real ``op`` at tt on the present schematics. It gives 2.615 uA for a side of the input pair, 1.114 uA for XMB2 and 14.93 uA for XMN, against 2.61, 1.11 and 14.9 uA in run S1 (Amplifier and bias, section Currents), and the case fails beyond 3 %. The same run at all three corners of an example file of ideal unit ratios (``jinzu check bbg --only prediction`` with that file) takes 0.6 s and gives offsets of +0.051 mV at tt, +0.613 mV at ss_cold_low and -0.344 mV at ff_hot_high.
+The pytest cases replace ngspice with a script that answers the deck's print lines, and cover an error just past 15 % and just within it in both directions, the worst corner in both orders of the values, listed and unlisted misses, pending rows without a miss, and garbled, truncated or incomplete inputs. One case runs the real ``op`` at tt on the present schematics and, beside it, the amplifier bench's own deck on the same schematics. The sum of the pair, XM5 and XMP currents of the score's run must be within 1 % of the bench's ``iq_ua``, and V(INN) - V(INP) within 0.01 mV of its ``offset_mv``. Run P1 of Amplifier sizing is the score on the sizer's predictions.
+
+Offset mismatch score
+---------------------
+
+``jinzu mismatch amp`` predicts sigma(Vos) of the amplifier from the device
+areas, the kit's mismatch parameters and the tables, and compares it with a
+Monte Carlo run of the amplifier bench's circuit with fixed seeds, 100 samples
+at tt and 30 at ss and ff on the schematics in ``make check``. A corner whose
+prediction is more than 30 % off the simulated sigma, in either direction, is
+a miss and must be listed in the open items as ``jinzu:mismatch:CORNER``; a
+listed corner that does not miss fails, as does a row that names no corner.
+The method, the runs and the figures are in Offset mismatch.

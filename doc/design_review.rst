@@ -39,7 +39,7 @@ First pass
      - Monte Carlo at code -16. The amplifier integrated its own offset while X was reset, and with sigma(Vos) = 2 mV the 3 sigma error reached 35 to 48 mV.
      - serious
      - The alternating banks remove the reset of X. The input pair is sized for sigma(Vos) of 1 mV at most.
-     - existing: hand calculation in the amplifier notes; planned: ``error_mc_lowest``, ``error_mc_highest``, ``jinzu mismatch amp``
+     - existing: ``amp_offset_mismatch`` on ``bbg_amp`` (0.797 mV), ``jinzu mismatch amp`` (prediction within 30 % of the Monte Carlo at tt, ss and ff; 3 sigma at VPW of 9.0 to 13.4 mV with the INN load on X, past the 9 mV budget, listed); planned: ``error_mc_lowest``, ``error_mc_highest``
    * - 6
      - Code -16 with C3 drawn over transistors. Node F on C3's Metal5 plate gave Cp_F of 5 % and about 20 mV of gain error.
      - serious

@@ -8,13 +8,13 @@ BUILT = {
     ("check", "bbg"): "jinzu.check",
     ("size", "amp"): "jinzu.size_amp",
     ("lut", None): "jinzu.lut.command",
+    ("mismatch", "amp"): "jinzu.mismatch_amp",
 }
 
 # subcommands of the tool that are not written yet, with their pending keys
 PLANNED = {
     ("size", "adder"): "jinzu:size_adder",
     ("size", "pump"): "jinzu:size_pump",
-    ("mismatch", "amp"): "jinzu:mismatch_amp",
     ("place", "caps"): "jinzu:place_caps",
 }
 

@@ -40,6 +40,8 @@ class Size:
     w: float
     l: float
     ng: int = 1
+    dvt: float = 0.0
+    beta: float = 1.0
 
     @property
     def finger(self):
@@ -109,12 +111,14 @@ class Corner:
                               f"(make tables builds those of the spec's corners)") from error
 
     def at(self, size, vgs, vds):
+        """A device's point; dvt raises the threshold magnitude and beta scales the current factor."""
         table = self.tables[size.model]
         try:
-            p = table.point(l=size.l, w=size.finger, vgs=vgs, vds=vds, vsb=0.0)
+            p = table.point(l=size.l, w=size.finger, vgs=vgs - size.dvt, vds=vds, vsb=0.0)
         except OutOfTable as error:
             raise SizingError(f"{self.name} at {self.vdd} V: {error}") from error
-        return Point(vgs, vds, p["id"] * size.w, p["gm"] * size.w, p["gds"] * size.w, p["cgg"] * size.w, p["vdsat"])
+        scale = size.w * size.beta
+        return Point(vgs, vds, p["id"] * scale, p["gm"] * scale, p["gds"] * scale, p["cgg"] * size.w, p["vdsat"])
 
     def current(self, size, vgs, vds):
         return self.at(size, vgs, vds).id
@@ -250,6 +254,10 @@ def size(amp, corners):
 # operating point of the bench's closed loop, read from the tables
 
 LOW = 0.0251
+INN_SIDE = ("XM1A", "XM1B")
+INP_SIDE = ("XM2A", "XM2B")
+DIODE_SIDE = ("XM3A", "XM3B")
+OUTPUT_SIDE = ("XM4A", "XM4B")
 
 
 @dataclass
@@ -285,12 +293,13 @@ def bias_point(corner, sizes, vdd, ibias):
 def amp_point(corner, sizes, amp, vdd, vbias, vx, vamp):
     """Node voltages and device points of bbg_amp with INN at vx and VAMP held at vamp."""
     s = lambda name: sizes[("amp", name)]
-    units = amp["pair"]["units"]
     top = vdd - LOW
     clamped = []
 
-    vd1 = root(lambda v: units * (corner.current(s("XM1A"), vx, v) - corner.current(s("XM3A"), vdd - v, vdd - v)),
-               LOW, top, "D1")
+    def side(names, vgs, vds):
+        return sum(corner.current(s(name), vgs, vds) for name in names)
+
+    vd1 = root(lambda v: side(INN_SIDE, vx, v) - side(DIODE_SIDE, vdd - v, vdd - v), LOW, top, "D1")
 
     def d5(v):
         return (corner.current(s("XM5"), vdd - vd1, vdd - v) - corner.current(s("XMS"), vbias, v)
@@ -302,7 +311,7 @@ def amp_point(corner, sizes, amp, vdd, vbias, vx, vamp):
         vd5 = root(d5, LOW, top, "D5")
 
     def cmp(v):
-        return units * (corner.current(s("XM2A"), vbias, v) - corner.current(s("XM4A"), vdd - vd1, vdd - v))
+        return side(INP_SIDE, vbias, v) - side(OUTPUT_SIDE, vdd - vd1, vdd - v)
     if cmp(LOW) > 0:
         vcmp = LOW
         clamped.append("CMP")

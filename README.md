@@ -7,7 +7,7 @@ jinzu sizes and places analog blocks on IHP SG13G2. Its first design is `bbg`, a
 | Command | What it does |
 |---|---|
 | `make` | builds the device tables, writes the sizes of `jinzu size amp` into the schematics, and builds every layout and netlist from source, and the views |
-| `make test` | runs pytest, builds the device tables, checks that the schematics hold the sizer's sizes, runs `jinzu check bbg`, then `signoff run signoff/bbg.toml` whole |
+| `make test` | runs pytest, builds the device tables, checks that the schematics hold the sizer's sizes, runs `jinzu check bbg` and `jinzu mismatch amp`, then `signoff run signoff/bbg.toml` whole |
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. `.ci/run` installs what they need and calls `make test`.
 
@@ -28,10 +28,11 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 | Command | State |
 |---|---|
 | `jinzu place pair --pattern ABBA --dummies 2 --guard` | built |
-| `jinzu check bbg` | built: the placement check, the antenna check and the gm half of the prediction score; the device voltage check and the sigma(Vos) half of the score are not built |
+| `jinzu check bbg` | built: the placement check, the antenna check and the prediction score of gm; the score of sigma(Vos) is made by `jinzu mismatch amp`; the device voltage check is not built |
 | `jinzu lut DEVICE --L A:B --corners LIST` | built: ngspice sweeps of one transistor stored as tables, and the lookup `jinzu.lut` |
 | `jinzu size amp --spec specs/bbg.toml` | built: sizes the pair, load, sink path, output stage and bias of the amplifier from the tables and writes them into the schematics |
-| `jinzu size adder`, `jinzu size pump`, `jinzu mismatch amp`, `jinzu place caps` | not built; each exits with status 2 and has a row in `signoff/pending` |
+| `jinzu mismatch amp --spec specs/bbg.toml` | built: sigma(Vos) of the amplifier predicted from device areas, the kit's mismatch parameters and the tables, each device's share, the offset at VPW, and a fixed-seed Monte Carlo that scores the prediction |
+| `jinzu size adder`, `jinzu size pump`, `jinzu place caps` | not built; each exits with status 2 and has a row in `signoff/pending` |
 
 ## Repository
 
