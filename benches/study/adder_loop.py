@@ -1,0 +1,197 @@
+"""Closed-loop transfer of bias, amplifier, clock generator and adder, with stand-ins for the negative region."""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+VREF = 0.4
+LSB = VREF / 16
+CORNERS = {
+    "tt": ("tt", "typ", 27, 1.2),
+    "ss_cold_low": ("ss", "wcs", -40, 0.9),
+    "ff_hot_high": ("ff", "bcs", 125, 1.32),
+}
+CELLS = ("bbg_bias", "bbg_amp", "bbg_clkgen", "bbg_adder")
+END = "adder loop run done"
+AVERAGE = re.compile(r"^(vpw_late|vpw_early)\s*=\s*(\S+)", re.MULTILINE)
+
+DECK = """* adder loop at {corner}, code {code}
+.lib {models}/cornerMOSlv.lib mos_{process}
+.lib {models}/cornerCAP.lib cap_{cap}
+.option {options}
+* the floating summing nodes and nodes F have no DC path, so every node gets 1e12 ohm to ground
+.option rshunt=1e12
+.temp {temp}
+.param vdd={vdd}
+{includes}
+Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
+Iib vdd ibias 1u
+* the first {burst} clock periods are 10 ns long, so that both code registers hold the code within about 100 ns
+Vclk clk 0 pwl({clock})
+Vrst rstn 0 pwl(0 0 4n 0 5n {vdd})
+Vsign sign 0 {sign}
+Vmag0 mag0 0 {mag0}
+Vmag1 mag1 0 {mag1}
+Vmag2 mag2 0 {mag2}
+Vmag3 mag3 0 {mag3}
+Xbias vdd 0 ibias vbias bbg_bias
+Xamp vdd 0 vbias x vamp cmp vdd bbg_amp
+Xclk vdd 0 clk rstn sign mag0 mag1 mag2 mag3 ph0 ph1 ph2 ph3 bka bka_b bkb bkb_b sa ma0 ma1 ma2 ma3 sb mb0 mb1 mb2 mb3 bbg_clkgen
+Xadder vdd 0 vref vbr x vpw vlow vgh bka bka_b bkb bkb_b sa ma0 ma1 ma2 ma3 sb mb0 mb1 mb2 mb3 gpa gpb gna gnb bbg_adder
+Cph0 ph0 0 200f
+Cph1 ph1 0 200f
+Cph2 ph2 0 200f
+Cph3 ph3 0 200f
+
+* stand-in for CP1 and M5, not part of any cell: VPW = VAMP - VDD in reverse bias and VAMP in forward bias,
+* with the 100 pF and 1 uA of VPW carried by VAMP, and CC from VPW to CMP
+Bvpw vpw 0 V = v(vamp) - v(sign)
+Cload vamp 0 100p
+Ileak 0 vamp 1u
+Ccomp vpw cmp 3p
+
+* stand-in for a buffer of VBIAS, not part of any cell: the plates that move while a bank biases push their charge
+* through the summing node into the reset level, which the 1 uA diode of bbg_bias can't hold
+Evbr vbrs 0 vbias 0 1
+Rvbr vbrs vbr 100
+
+* stand-ins for the negative region, not part of any cell: VLOW, the VGH rail and the gate drives of CF's switches
+Bvlow vlow 0 V = min(v(vpw), 0)
+Bvgh vgh 0 V = min({vdd}, v(vlow) + 1.6)
+Rda bka bkad 10k
+Cda bkad 0 0.1p
+Rdb bkb bkbd 10k
+Cdb bkbd 0 0.1p
+Bgna gna 0 V = v(vlow) + v(bka)
+Bgnb gnb 0 V = v(vlow) + v(bkb)
+Bgpa gpa 0 V = v(vlow) + min(v(bka), v(bkad))
+Bgpb gpb 0 V = v(vlow) + min(v(bkb), v(bkbd))
+
+* VAMP starts at the code's ideal level
+.ic v(vamp)={vamp0}
+.control
+set num_threads=1
+tran 0.1n {stop}n 0 20n
+meas tran vpw_early avg v(vpw) from={early}n to={middle}n
+meas tran vpw_late avg v(vpw) from={middle}n to={stop}n
+echo {end}
+.endc
+.end
+"""
+
+
+def options():
+    text = Path("signoff/bbg.toml").read_text()
+    found = re.search(r'^options\s*=\s*"([^"]*)"', text, re.MULTILINE)
+    if not found:
+        sys.exit("adder_loop: no [spice] options in signoff/bbg.toml")
+    return found.group(1)
+
+
+BURST = 24
+
+
+def clock(vdd, stop):
+    """CLK as a piecewise-linear list: BURST periods of 10 ns, then 10 MHz, 1 ns edges, low first."""
+    points, time = [(0.0, 0.0)], 0.0
+    period = 10.0
+    count = 0
+    while time < stop:
+        if count == BURST:
+            period = 100.0
+        half = period / 2
+        points += [(time + half, 0.0), (time + half + 1, vdd), (time + period, vdd), (time + period + 1, 0.0)]
+        time += period
+        count += 1
+    return " ".join(f"{t:g}n {v:g}" for t, v in points)
+
+
+def deck(corner, code, netlists, stop):
+    process, cap, temp, vdd = CORNERS[corner]
+    sign, mag = (1, code + 16) if code < 0 else (0, code)
+    models = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / "models"
+    includes = "\n".join(f".include {(Path(netlists) / f'{cell}.spice').resolve()}" for cell in CELLS)
+    target = code * LSB
+    bits = {f"mag{k}": vdd * ((mag >> k) & 1) for k in range(4)}
+    return DECK.format(corner=corner, code=code, models=models, process=process, cap=cap, options=options(),
+                       temp=temp, vdd=vdd, vref=VREF, includes=includes, sign=vdd * sign, **bits,
+                       vamp0=target + vdd * sign, stop=stop, burst=BURST, clock=clock(vdd, stop), early=stop - 1600, middle=stop - 800, end=END)
+
+
+def run(corner, code, netlists, root, stop):
+    folder = Path(root) / corner / f"code{code:+d}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck(corner, code, netlists, stop))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK=KIT), stdin=subprocess.DEVNULL)
+    text = result.stdout + result.stderr
+    (folder / "run.out").write_text(text)
+    values = dict((name, float(value)) for name, value in AVERAGE.findall("\n".join(l.strip() for l in text.splitlines())))
+    if result.returncode != 0 or END not in text or set(values) != {"vpw_early", "vpw_late"}:
+        raise RuntimeError(f"{corner} code {code}: no result, see {folder / 'run.out'}")
+    return values["vpw_early"], values["vpw_late"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlists", required=True, help="folder with the four cells' netlists")
+    parser.add_argument("--corners", default="tt,ss_cold_low,ff_hot_high")
+    parser.add_argument("--codes", default="-16:15", help="A:B or a list")
+    parser.add_argument("--stop", type=int, default=3200, help="length of each run in ns")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--run-dir", default="build/study/adder_loop")
+    args = parser.parse_args()
+    if ":" in args.codes:
+        low, high = (int(part) for part in args.codes.split(":"))
+        codes = list(range(low, high + 1))
+    else:
+        codes = [int(part) for part in args.codes.split(",")]
+    corners = args.corners.split(",")
+    jobs = [(corner, code) for corner in corners for code in codes]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {job: pool.submit(run, *job, args.netlists, args.run_dir, args.stop) for job in jobs}
+    failed = []
+    results = {}
+    for job, future in futures.items():
+        try:
+            results[job] = future.result()
+        except RuntimeError as error:
+            failed.append(str(error))
+    for corner in corners:
+        print(f"{corner}: code, VPW over the last bank cycle (mV), error (mV), change from the cycle before (mV), DNL (LSB)")
+        previous = None
+        worst_error, worst_dnl = 0.0, 0.0
+        for code in codes:
+            if (corner, code) not in results:
+                print(f"  {code:+3d}  no result")
+                previous = None
+                continue
+            early, late = results[(corner, code)]
+            error = late - code * LSB
+            dnl = "" if previous is None else f"{(late - previous) / LSB - 1:+.3f}"
+            if dnl:
+                worst_dnl = max(worst_dnl, abs(float(dnl)))
+            worst_error = max(worst_error, abs(error))
+            print(f"  {code:+3d}  {late * 1e3:9.2f}  {error * 1e3:+7.2f}  {(late - early) * 1e3:+7.3f}  {dnl}")
+            previous = late
+        print(f"{corner}: largest |error| {worst_error * 1e3:.2f} mV, largest |DNL| {worst_dnl:.3f} LSB")
+        if (corner, -1) in results and (corner, 0) in results:
+            step = (results[(corner, 0)][1] - results[(corner, -1)][1]) / LSB
+            print(f"{corner}: crossover step from -1 to 0 is {step:.3f} LSB, DNL {step - 1:+.3f} LSB")
+    for line in failed:
+        print(f"FAILED {line}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
