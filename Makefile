@@ -11,7 +11,7 @@ endif
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS := bbg_bias bbg_amp bbg_clkgen
+CELLS := bbg_bias bbg_amp bbg_clkgen bbg_adder
 PAIRS := input load
 GDS := $(CELLS:%=build/gds/%.gds)
 PAIR_GDS := $(PAIRS:%=build/gds/bbg_amp__pair_%.gds)
@@ -60,8 +60,12 @@ build/size/bbg_amp.json: $(TABLES) $(JINZU_SOURCES) specs/bbg.toml signoff/bbg.t
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m jinzu size amp --spec specs/bbg.toml --check
 
-# own checks that signoff does not make: placement, antenna, the prediction score of gm and that of sigma(Vos)
-check: layouts build/size/bbg_amp.json
+# the extracted netlist of bbg_adder, whose node F the node F check weighs
+build/extracted/bbg_adder.spice: build/gds/bbg_adder.gds design/bbg_adder.spice signoff/bbg.toml
+	$(SIGNOFF) extract signoff/bbg.toml bbg_adder
+
+# own checks that signoff does not make: placement, antenna, node F's parasitic, the prediction score of gm and that of sigma(Vos)
+check: layouts build/size/bbg_amp.json build/extracted/bbg_adder.spice
 	$(PYTHON) -m jinzu check bbg
 	$(PYTHON) -m jinzu mismatch amp --spec specs/bbg.toml --samples 100,30,30 --jobs $(JOBS)
 

@@ -1,15 +1,15 @@
 from pathlib import Path
 
-from jinzu import antenna, placement, score
+from jinzu import antenna, node_f, placement, score
 
-CHECKS = ("placement", "antenna", "prediction")
+CHECKS = ("placement", "antenna", "node_f", "prediction")
 
 
 def add_arguments(parser):
     parser.add_argument("cells", nargs="*", metavar="CELL",
                         help="cells to check (default: placement takes every cell named in a [[pair]] entry, "
-                             "antenna every cell of --config; the prediction score always takes bbg_bias and "
-                             "bbg_amp)")
+                             "antenna every cell of --config; the node F check always takes bbg_adder and the "
+                             "prediction score bbg_bias and bbg_amp)")
     parser.add_argument("--gds", default="build/gds", metavar="DIR",
                         help="folder that holds CELL.gds for the placement check (default: build/gds)")
     parser.add_argument("--spec", default="specs/bbg.toml", metavar="FILE",
@@ -21,6 +21,12 @@ def add_arguments(parser):
                              "[spice] options and corners the prediction score takes (default: signoff/bbg.toml)")
     parser.add_argument("--run-dir", default="build/check/antenna", metavar="DIR",
                         help="folder for the antenna runs, one subfolder per cell (default: build/check/antenna)")
+    parser.add_argument("--extracted", default="build/extracted/bbg_adder.spice", metavar="FILE",
+                        help="extracted netlist of bbg_adder, as signoff extract writes it, for the node F check "
+                             "(default: build/extracted/bbg_adder.spice)")
+    parser.add_argument("--adder", default="design/bbg_adder.spice", metavar="FILE",
+                        help="schematic of bbg_adder, whose capacitor names give each bank's nodes "
+                             "(default: design/bbg_adder.spice)")
     parser.add_argument("--predictions", default="build/size/bbg_amp.json", metavar="FILE",
                         help="operating points predicted by jinzu size amp (default: build/size/bbg_amp.json)")
     parser.add_argument("--pending", default="signoff/pending", metavar="FILE",
@@ -41,6 +47,11 @@ def run(args):
         passed = passed and report.passed
     if args.only in (None, "antenna"):
         report = antenna.check(args.config, args.cells, args.run_dir)
+        for line in report.lines():
+            print(line, flush=True)
+        passed = passed and report.passed
+    if args.only in (None, "node_f"):
+        report = node_f.check(args.extracted, args.adder)
         for line in report.lines():
             print(line, flush=True)
         passed = passed and report.passed

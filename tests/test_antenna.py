@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from jinzu import antenna, check, placement, score
+from jinzu import antenna, check, node_f, placement, score
 from jinzu.layout.kit import ACTIV, CONT, GATPOLY, METAL1, METAL2, VIA1
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -409,21 +409,25 @@ class Stand:
         return [f"{self.name} check {'passed' if self.passed else 'failed'}"]
 
 
-@pytest.mark.parametrize("only, placement_passes, antenna_passes, prediction_passes, code, ran", [
-    (None, True, True, True, 0, ["placement", "antenna", "prediction"]),
-    (None, False, True, True, 1, ["placement", "antenna", "prediction"]),
-    (None, True, False, True, 1, ["placement", "antenna", "prediction"]),
-    (None, True, True, False, 1, ["placement", "antenna", "prediction"]),
-    ("placement", True, False, False, 0, ["placement"]),
-    ("antenna", False, True, False, 0, ["antenna"]),
-    ("antenna", True, False, True, 1, ["antenna"]),
-    ("prediction", False, False, True, 0, ["prediction"]),
-    ("prediction", True, True, False, 1, ["prediction"]),
+@pytest.mark.parametrize("only, placement_passes, antenna_passes, node_passes, prediction_passes, code, ran", [
+    (None, True, True, True, True, 0, ["placement", "antenna", "node", "prediction"]),
+    (None, False, True, True, True, 1, ["placement", "antenna", "node", "prediction"]),
+    (None, True, False, True, True, 1, ["placement", "antenna", "node", "prediction"]),
+    (None, True, True, False, True, 1, ["placement", "antenna", "node", "prediction"]),
+    (None, True, True, True, False, 1, ["placement", "antenna", "node", "prediction"]),
+    ("placement", True, False, False, False, 0, ["placement"]),
+    ("antenna", False, True, False, False, 0, ["antenna"]),
+    ("antenna", True, False, True, True, 1, ["antenna"]),
+    ("node_f", False, False, True, False, 0, ["node"]),
+    ("node_f", True, True, False, True, 1, ["node"]),
+    ("prediction", False, False, False, True, 0, ["prediction"]),
+    ("prediction", True, True, True, False, 1, ["prediction"]),
 ])
 def test_command_runs_the_chosen_checks(monkeypatch, capsys, only, placement_passes, antenna_passes,
-                                        prediction_passes, code, ran):
+                                        node_passes, prediction_passes, code, ran):
     monkeypatch.setattr(placement, "check", lambda *arguments: Stand(placement_passes, "placement"))
     monkeypatch.setattr(antenna, "check", lambda *arguments: Stand(antenna_passes, "antenna"))
+    monkeypatch.setattr(node_f, "check", lambda *arguments: Stand(node_passes, "node F"))
     monkeypatch.setattr(score, "score", lambda *arguments: Stand(prediction_passes, "prediction"))
     parser = argparse.ArgumentParser()
     check.add_arguments(parser)

@@ -97,6 +97,89 @@ def place(gates, library, rows=1):
     return placed
 
 
+def spread(widths, anchors, low, high, fixed=None):
+    """First columns of cells kept in their order, each as near its anchor as the others allow.
+
+    widths are in columns and anchors are the wanted centres, in columns; the cells stay within
+    low..high. Neighbours that would overlap are pushed together into one cluster, which then
+    sits where the sum of its cells' squared misses is least (the Abacus placer for one row).
+    fixed maps the index of a cell to its first column; the cells between fixed ones are spread
+    in the gap they leave.
+    """
+    fixed = dict(fixed or {})
+    if fixed:
+        firsts = []
+        start = low
+        done = 0
+        for index in sorted(fixed) + [len(widths)]:
+            end = fixed[index] if index < len(widths) else high
+            firsts += spread(widths[done:index], anchors[done:index], start, end)
+            if index < len(widths):
+                if fixed[index] < start or fixed[index] + widths[index] > high:
+                    raise RouteError(f"cell {index} fixed at column {fixed[index]} leaves no room")
+                firsts.append(fixed[index])
+                start = fixed[index] + widths[index]
+            done = index + 1
+        return firsts
+    if not widths:
+        return []
+    if len(widths) != len(anchors):
+        raise RouteError(f"{len(widths)} widths and {len(anchors)} anchors")
+    if sum(widths) > high - low:
+        raise RouteError(f"{sum(widths)} columns of cells do not fit in {high - low}")
+    clusters = []
+    for width, anchor in zip(widths, anchors):
+        cluster = {"cells": [width], "weight": 1, "sum": anchor - width / 2, "width": width}
+        while True:
+            start = min(max(cluster["sum"] / cluster["weight"], low), high - cluster["width"])
+            cluster["start"] = start
+            if not clusters or clusters[-1]["start"] + clusters[-1]["width"] <= start:
+                break
+            previous = clusters.pop()
+            cluster = {"cells": previous["cells"] + cluster["cells"],
+                       "weight": previous["weight"] + cluster["weight"],
+                       "sum": previous["sum"] + cluster["sum"] - cluster["weight"] * previous["width"],
+                       "width": previous["width"] + cluster["width"]}
+        clusters.append(cluster)
+
+    # whole columns, left to right, then pulled back from the right end where rounding overshot
+    firsts = []
+    end = low
+    for cluster in clusters:
+        where = max(round(cluster["start"]), end)
+        for width in cluster["cells"]:
+            firsts.append(where)
+            where += width
+        end = where
+    limit = high
+    for index in range(len(firsts) - 1, -1, -1):
+        firsts[index] = min(firsts[index], limit - widths[index])
+        limit = firsts[index]
+    return firsts
+
+
+def row_at(placed, library, width):
+    """One row of gate cells at given first columns, gaps filled with rails and closed by rail cells."""
+    row = Row(columns=width)
+    first = placed[0][1] if placed else width - END_COLUMNS
+    if first < END_COLUMNS:
+        raise RouteError(f"the first gate starts at column {first}, inside the end columns")
+    row.slots.append(Slot(None, library.end(first, "left"), 0))
+    where = first
+    for gate, column_ in placed:
+        if column_ < where:
+            raise RouteError(f"{gate.name} at column {column_} overlaps the gate before it")
+        if column_ > where:
+            row.slots.append(Slot(None, library.filler(column_ - where), where))
+        cell = library.get(gate)
+        row.slots.append(Slot(gate, cell, column_))
+        where = column_ + cell.columns
+    if width - where < END_COLUMNS:
+        raise RouteError(f"the last gate ends at column {where}, inside the end columns of {width}")
+    row.slots.append(Slot(None, library.end(width - where, "right"), where))
+    return row
+
+
 def arrange(gates, library, rows, ports=(), rounds=12, passes=2):
     """Netlist order improved in two steps, each kept only where it saves tracks or track length.
 

@@ -396,6 +396,53 @@ def tg(layout, name, gate, frame):
     return drawing.finish(4)
 
 
+def pulldown(layout, name, gate, frame):
+    # a lone nmos drawn as the nmos half of an inverter: gate contact on the left column, drain to Y
+    drawing = Drawing(layout, name, gate, frame)
+    device = drawing.device("XMN")
+    if device.gate != "A" or device.drain != "Y" or device.source != "VSS":
+        raise GateError(f"{gate.name}: XMN must pull Y to VSS from gate A")
+    n = drawing.mos("XMN", column(0))
+    drawing.to_rail(n, n.strips[0])
+    y = frame.pin
+    half = kit.POLY_PAD / 2
+    kit.rect(drawing.cell, kit.GATPOLY, n.gate.left, n.activ.top, n.gate.right, y + half)
+    kit.rect(drawing.cell, kit.GATPOLY, min(column(0), n.gate.left), y - half, max(column(0), n.gate.right), y + half)
+    drawing.contact(column(0), y)
+    last = _next_column(n.strips[1])
+    link = LINK_M1 / 2
+    kit.rect(drawing.cell, kit.METAL1, n.strips[1] - link, frame.nmos_top - 0.1, n.strips[1] + link, y + link)
+    kit.rect(drawing.cell, kit.METAL1, n.strips[1] - link, y - link, column(last) + link, y + link)
+    drawing.pin("A", column(0), y)
+    drawing.pin("Y", column(last), y)
+    right = n.activ.right + ACTIV_SPACE / 2
+    return drawing.finish(max(last + 1, math.ceil(right / PITCH - 1e-6)))
+
+
+def pstack(layout, name, gate, frame):
+    # two pmos in series from S to Y on shared diffusion, each end over Metal2 to its pin;
+    # the upper gate's contact is on the left column, the lower one's on the right column
+    drawing = Drawing(layout, name, gate, frame)
+    upper, lower = drawing.device("XMPA"), drawing.device("XMPB")
+    if (upper.source, upper.gate, lower.gate, lower.drain) != ("S", "A", "B", "Y") or upper.drain != lower.source:
+        raise GateError(f"{gate.name}: XMPA must run from S to XMPB, gated by A, and XMPB on to Y, gated by B")
+    pa = drawing.mos("XMPA", column(1))
+    pb = drawing.mos("XMPB", pa.strips[1])
+    _on_grid(gate, pb.strips[1], 3)
+    for port, mos, x in (("S", pa, pa.strips[0]), ("Y", pb, pb.strips[1])):
+        top = drawing.strip_via(mos, x)
+        drawing.link_m2(x, frame.pin, x, top)
+        drawing.signal(port, x, frame.pin)
+    for port, mos, x, y in (("A", pa, column(0), frame.high), ("B", pb, column(4), frame.low)):
+        drawing.gate_contact(mos, x, y, upward=False)
+        net = drawing.net(port)
+        if net in RAILS:
+            drawing.tie(x, y, net)
+        else:
+            drawing.pin(port, x, y)
+    return drawing.finish(5)
+
+
 def _next_column(x):
     """Index of the first column whose centre is at or right of x."""
     k = 0
@@ -409,7 +456,8 @@ def _on_grid(gate, x, k):
         raise GateError(f"{gate.name}: strip at {x:.3f} is off column {k}; unit devices keep l = 0.13u")
 
 
-DRAW = {"bbg_inv": inv, "bbg_nor2": nor2, "bbg_nand2": nand2, "bbg_tg": tg, "bbg_delay": delay, "bbg_delay_bank": delay}
+DRAW = {"bbg_inv": inv, "bbg_nor2": nor2, "bbg_nand2": nand2, "bbg_tg": tg, "bbg_delay": delay, "bbg_delay_bank": delay,
+        "bbg_pulldown": pulldown, "bbg_pstack": pstack}
 
 
 class Library:
@@ -441,9 +489,17 @@ class Library:
             raise GateError(f"{gate.name}: no layout for {gate.kind}; gate cells exist for {', '.join(sorted(DRAW))}")
         key = self.key(gate)
         if key not in self.cells:
-            tied = "_on" if any(port in ("EN", "ENB") for port, _ in key[2]) else ""
+            tied = "_on" if any(port in ("EN", "ENB", "B") for port, _ in key[2]) else ""
             name = self.name(gate.kind.removeprefix("bbg_") + tied)
             self.cells[key] = DRAW[gate.kind](self.layout, name, gate, self.frame)
+        return self.cells[key]
+
+    def filler(self, columns):
+        """Rails only, for a gap inside a row."""
+        key = ("filler", columns)
+        if key not in self.cells:
+            drawing = Drawing(self.layout, self.name(f"filler_{columns}"), None, self.frame)
+            self.cells[key] = drawing.finish(columns)
         return self.cells[key]
 
     def end(self, columns, side):

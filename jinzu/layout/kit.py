@@ -19,10 +19,18 @@ METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
+NBULAY = (32, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+MIM = (36, 0)
 
-METAL = {1: METAL1, 2: METAL2, 3: METAL3}
-PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2)}
-LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
+METAL = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
+PIN = {1: (8, 2), 2: (10, 2), 3: (30, 2), 4: (50, 2), 5: (67, 2)}
+LABEL = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25)}
 
 # rule values of the kit's deck, in um
 CONT_SIZE = 0.16
@@ -30,6 +38,8 @@ CONT_SPACE = 0.18
 CONT_ENCLOSURE = 0.07
 VIA_SIZE = 0.19
 VIA_PAD = 0.29
+# a via pad stretched to the 0.144 um2 area rule of Metal2 to Metal5
+AREA_PAD = (0.29, 0.50)
 POLY_PAD = 0.30
 TAP_WIDTH = 0.30
 TAP_METAL = 0.26
@@ -47,6 +57,7 @@ GATE_CONT = (0.27, 0.43)
 GATE_PAD = 0.32
 
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "nmos": "nmos", "pmos": "pmos"}
+CAPACITORS = {"cap_cmim": "cmim"}
 
 
 def snap(value):
@@ -99,6 +110,16 @@ def device_cell(layout, model, w, l, ng=1):
     return cell
 
 
+def capacitor_cell(layout, model, w, l):
+    name = CAPACITORS.get(model, model)
+    params = {"w": f"{um(w):g}u", "l": f"{um(l):g}u"}
+    cell = layout.create_cell(name, LIBRARY, params)
+    if cell is None:
+        library()
+        raise RuntimeError(f"PCell {name} of {LIBRARY} could not be made with {params}")
+    return cell
+
+
 def layer(cell, spec):
     return cell.layout().layer(*spec)
 
@@ -142,6 +163,29 @@ def via2(cell, x, y):
     via(cell, VIA2, METAL2, METAL3, x, y)
 
 
+def via3(cell, x, y):
+    via(cell, VIA3, METAL3, METAL4, x, y)
+
+
+def via4(cell, x, y):
+    via(cell, VIA4, METAL4, METAL5, x, y)
+
+
+def stack(cell, x, y, lower, upper):
+    """Vias from Metal lower up to Metal upper at one point; the metals between get pads that meet the area rule."""
+    for level in range(lower, upper):
+        via(cell, VIAS[level], METAL[level], METAL[level + 1], x, y)
+    for level in range(lower + 1, upper):
+        area_pad(cell, level, x, y)
+
+
+def area_pad(cell, metal, x, y):
+    rect(cell, METAL[metal], x - AREA_PAD[0] / 2, y - AREA_PAD[1] / 2, x + AREA_PAD[0] / 2, y + AREA_PAD[1] / 2)
+
+
+VIAS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
+
+
 def track(cell, x0, x1, y, metal=2):
     return rect(cell, METAL[metal], x0, y - TRACK / 2, x1, y + TRACK / 2)
 
@@ -180,8 +224,11 @@ def _corners(box):
             db.DPoint(box.right, box.top), db.DPoint(box.right, box.bottom)]
 
 
-def guard_ring(cell, kind, inner):
-    """Closed tie ring around the box inner; returns the ring's outer box."""
+def guard_ring(cell, kind, inner, well_ring=False):
+    """Closed tie ring around the box inner; returns the ring's outer box.
+
+    An ntap ring fills its NWell over the inside as well, unless well_ring asks for a ring of NWell.
+    """
     t = TAP_WIDTH
     outer = inner.enlarged(t, t)
     sides = [
@@ -212,6 +259,10 @@ def guard_ring(cell, kind, inner):
         implant = db.DPolygon(outer.enlarged(PSD_OVER_TAP, PSD_OVER_TAP))
         implant.insert_hole(_corners(inner.enlarged(-PSD_OVER_TAP, -PSD_OVER_TAP)))
         cell.shapes(layer(cell, PSD)).insert(implant)
+    elif kind == "ntap" and well_ring:
+        well = db.DPolygon(outer.enlarged(NWELL_OVER_TAP, NWELL_OVER_TAP))
+        well.insert_hole(_corners(inner.enlarged(-NWELL_OVER_TAP, -NWELL_OVER_TAP)))
+        cell.shapes(layer(cell, NWELL)).insert(well)
     elif kind == "ntap":
         grown = outer.enlarged(NWELL_OVER_TAP, NWELL_OVER_TAP)
         rect(cell, NWELL, grown.left, grown.bottom, grown.right, grown.top)

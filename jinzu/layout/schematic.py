@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from jinzu.layout.kit import MODELS
+from jinzu.layout.kit import CAPACITORS, MODELS
 
 
 class SchematicError(ValueError):
@@ -44,6 +44,32 @@ class Device:
 
 
 @dataclass
+class Capacitor:
+    """A capacitor with its top plate (PLUS) first, as the kit's LVS wants it."""
+
+    name: str
+    nets: list
+    model: str
+    params: dict = field(default_factory=dict)
+
+    @property
+    def plus(self):
+        return self.nets[0]
+
+    @property
+    def minus(self):
+        return self.nets[1]
+
+    @property
+    def w(self):
+        return self.params["w"]
+
+    @property
+    def l(self):
+        return self.params["l"]
+
+
+@dataclass
 class Instance:
     name: str
     nets: list
@@ -56,6 +82,7 @@ class Subcircuit:
     ports: list
     devices: dict = field(default_factory=dict)
     instances: dict = field(default_factory=dict)
+    capacitors: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -112,6 +139,15 @@ def _element(where, words, names, subckt):
         if model == subckt.name:
             raise SchematicError(f"{where}: {name} instances its own subcircuit {model}")
         return Instance(name, nets, model)
+    if model in CAPACITORS:
+        if len(nets) != 2:
+            raise SchematicError(f"{where}: {name} needs two nets and a model, found {len(nets)} nets")
+        if params.get("m", "1") != "1":
+            raise SchematicError(f"{where}: {name} has m={params['m']}; draw each unit as its own instance")
+        for key in ("w", "l"):
+            if key not in params:
+                raise SchematicError(f"{where}: {name} has no {key}")
+        return Capacitor(name, nets, model, params)
     if model not in MODELS:
         raise SchematicError(f"{where}: {name}: {model!r} is neither a subcircuit of this file nor a known device")
     if len(nets) != 4:
@@ -159,10 +195,12 @@ def parse(path):
         if keyword[0] not in "xm":
             raise SchematicError(f"{where}: {current.name}: cannot place {words[0]}")
         element = _element(where, words, names, current)
-        if element.name in current.devices or element.name in current.instances:
+        if element.name in current.devices or element.name in current.instances or element.name in current.capacitors:
             raise SchematicError(f"{where}: {element.name} appears twice in {current.name}")
         if isinstance(element, Instance):
             current.instances[element.name] = element
+        elif isinstance(element, Capacitor):
+            current.capacitors[element.name] = element
         else:
             current.devices[element.name] = element
     if current is not None:
@@ -185,11 +223,20 @@ def _subckt(subckts, path, name):
 
 def read(path, subckt):
     """Ports and transistors of one transistor-level subcircuit, by instance name."""
+    ports, devices, capacitors = read_with_capacitors(path, subckt)
+    if capacitors:
+        raise SchematicError(f"{path}: {subckt} holds capacitors {', '.join(sorted(capacitors)[:3])}; "
+                             "take them with read_with_capacitors()")
+    return ports, devices
+
+
+def read_with_capacitors(path, subckt):
+    """Ports, transistors and capacitors of one flat subcircuit, each by instance name."""
     found = _subckt(parse(path), path, subckt)
     if found.instances:
         raise SchematicError(f"{path}: {subckt} instances {', '.join(sorted(found.instances))}; "
                              "take its leaf gates with flatten()")
-    return found.ports, dict(found.devices)
+    return found.ports, dict(found.devices), dict(found.capacitors)
 
 
 def flatten(path, top):
@@ -212,6 +259,8 @@ def flatten(path, top):
         def net(name):
             return nets.get(name, f"{prefix}/{name}" if prefix else name)
 
+        if subckt.capacitors:
+            raise SchematicError(f"{path}: {subckt.name} holds capacitors, which gate cells do not draw")
         if subckt.devices:
             if subckt.instances:
                 raise SchematicError(f"{path}: {subckt.name} mixes transistors and gates")
