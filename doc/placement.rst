@@ -140,3 +140,143 @@ The first layout of the cell, with 155 gates and ``bbg_delay`` at l = 1 um, was 
 Six nets take six tracks of each register row's channel: R and RN reach all ten register flip-flops, and KA, KAN, KB and KBN five each. Placing the two banks in rows of their own would shorten four of them, which neither improvement step finds.
 
 The schematic reader, the track assignment with its constraints, the climbs, the row cuts and the ordering are covered by pytest cases on small made-up rows. Further cases build the cell in KLayout and check that every port is labelled and that the drawn gate lengths equal the schematic's, also with changed delay sizes and one output inverter fewer, and that a bad schematic stops the build.
+
+Adder layout
+------------
+
+``bbg_adder`` holds both banks of the adder. Its capacitor units form a grid on top. A bus of horizontal Metal3 tracks runs under the grid, and under the bus stand two core rows, one for each bank, with the isolated p-well between them under the middle of the grid. Every size, unit count and net is read from the schematic at each build, so a new schematic from the sizer with other sizes or counts and the same instance names needs no change to the generator. A schematic with other unit counts, 5 um units and wider switches was built and passed signoff's drc, lvs and pex (Results).
+
+Core rows
+~~~~~~~~~
+
+The schematic is flat, so the generator first splits its core transistors into gates that the gate cells of the clock generator can draw (Clock generator layout). Two transistors of one kind in series, joined by an inner net that nothing else touches, form a ``bbg_nand2`` or ``bbg_nor2`` with the two transistors of the other kind. An nmos from VSS and a pmos from VDD on one gate and one output form a ``bbg_inv``, and an nmos and a pmos across the same two nets form a ``bbg_tg``. Two gate cells were added for the adder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Gate
+     - Columns
+     - Layout
+   * - ``bbg_pulldown``
+     - 2
+     - A lone nmos from VSS, drawn as the nmos half of ``bbg_inv``. It draws the plates' switches to VSS.
+   * - ``bbg_pstack``
+     - 5
+     - Two pmos in series on shared diffusion from a port that is not a rail, each end reaching its pin over Metal2. The upper gate has its contact on the left column and the lower one on the right column, where a gate on a rail is tied to it in Metal1. It draws the stacked pull-up of GSA and GSB from VGH.
+
+A transistor that fits no cell, a core transistor with its body off the rails, or one with more than one finger stops the build with its name. Each gate belongs to the bank whose capacitor or well nets it reaches through inner nets, and a gate that reaches both banks stops the build.
+
+The gates of a plate (its NAND2, inverter, transmission gate and pull-down) are placed as one group. A group's anchor is the mean place of the capacitor and well terminals its nets reach, or else of the groups it shares inner nets with. The groups are sorted by anchor and placed by the Abacus method for one row: overlapping neighbours are pushed together and each cluster sits where the sum of its groups' squared misses is least, the gaps being filled with rail cells. The reset switch of node F is held so that its node F pin stands in the same column as node F's terminal, and the other groups keep their order on whichever side has room. Each row is routed by the channel router of the clock generator. A net that leaves its row rises on Metal4 from its track at one of its pin columns, and a net with one pin in the row rises straight from that pin through a Via2 and a Via3.
+
+Isolated p-well
+~~~~~~~~~~~~~~~
+
+XFPA, XFNA and XDDA and the same devices of bank B stand in one row in one isolated p-well, bank B mirrored, with gates up and strips down. Each device turns the strip it shares with its left neighbour to the left. Strips run down to Metal2 levels of their nets and gates up to one level above, and GSA and GSB climb in Metal3 from the drain of XDD to the gate of XFN. The well's own tie carries VLOW and the NWell ring's tie carries VDD. The clearances come from the kit's deck and are given from the outer edge of the p-well tie's Activ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Edge
+     - Distance
+     - Rule
+   * - NWell ring, inner edge
+     - 0.50 um
+     - nmosi.c, NWell 0.39 um from Iso-PWell-Activ
+   * - ntap ring of VDD
+     - 0.85 to 1.15 um
+     - NW.e, 0.24 um of NWell around the tie
+   * - nBuLay edge
+     - 1.35 um
+     - nmosi.b, 1.24 um beyond Iso-PWell-Activ; nmosi.d, 0.85 um of NWell over nBuLay against 0.62 um
+   * - NWell ring, outer edge
+     - 1.75 um
+     - 0.40 um of NWell beyond nBuLay
+   * - core rows
+     - 4.0 um beyond the ring
+     - NBL.c and NBL.d, 3.2 um and 2.2 um of p-well between nBuLay and other wells
+
+Signoff's LVS extracts the body of the six devices on the well's own tie, which carries VLOW. VPW, VLOW, GPA, GPB, GNA and GNB are labelled on their Metal2 levels inside the well. PFA, PFB, GSA, GSB, VSS and VDD leave it on Metal4.
+
+Capacitor grid
+~~~~~~~~~~~~~~
+
+The capacitors are drawn as a plain grid of the schematic's ``cap_cmim`` units until the common-centroid array of ``jinzu place caps`` takes its place. The grid's function takes the layout and a request built from the schematic, and returns the array cell, its Metal4 terminals by net, each ending on the grid's bottom edge, and its extent, as the array of ``jinzu place caps`` will. The unit pitch is a whole number of 0.51 um columns across, so that every terminal stands on the column grid of the rows and the bus. Units of 4.5 um take 12 columns (6.12 um) across and 5.92 um up.
+
+Each bank runs half of its C2 and C1 columns, then C3, CF and the other half, each block filled column by column from the bottom, so that node F's top plates face only the summing node's top plates across the grid. The second bank is the mirror image of the first. The number of rows is the one that gives the least area with the rows and the well below, 11 for the present counts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Plate
+     - Connection
+   * - C2 and C1 bottom plates
+     - One Metal4 line for each net in a column, under that column's own units, with two Via4 on every unit of the net. The line leaves at the bottom edge.
+   * - C3 and CF bottom plates
+     - One Metal5 sheet each, joining neighbouring plates, with a Metal5 tab under the bottom row to a Via4.
+   * - top plates
+     - TopMetal1 straps up every column and along the bottom row of each block. Each block drops to Metal4 from a bottom-row unit through a TopMetal1 tab, a TopVia1, a Metal5 pad and a Via4.
+
+No shape of another net lies under the C3 and CF sheets. A KLayout query of the built layout found only the sheets' own tabs and their Via4 there, below the bottom row.
+
+Bus
+~~~
+
+The bus joins the grid's terminals, which come from above, with the rows' and the well's exits, which come from below. Each net gets one Metal3 track over its columns, at a pitch of 0.51 um, and the tracks are assigned by the left-edge method of the channel router. Where a column holds a stub from below and a stub from above of two nets, the lower net takes the lower track, and two stubs of different nets from one side in one column stop the build. A net all of whose stubs stand in one column, from both sides, gets one straight Metal4 wire and no track. Node F of both banks is such a net, because its reset switch stands under its terminal. VSS and VDD reach the bus from the inner end of each row and from the well, and VREF, VBIAS, X, VGH and both rails are labelled on their tracks.
+
+Node F check
+~~~~~~~~~~~~
+
+``jinzu check bbg --only node_f`` weighs node F of each bank in the netlist that ``signoff extract signoff/bbg.toml bbg_adder`` writes, and ``make check`` makes that netlist first. The schematic's capacitor names give each bank's node F, summing node and CF plate. Cp_F is the sum of the extracted wiring capacitors between node F and every net except the summing node and CF's plate, whose wiring adds to C3 and to CF. C3 + CF is the sum of the node F units in the extracted netlist at the kit's typical 1.5 fF/um² of area and 40 aF/um of perimeter. A bank passes when Cp_F is at most 0.5 % of its C3 + CF.
+
+One line is printed for each bank with Cp_F, its share, the five largest parts and the wiring to the summing node and to CF's plate. The last line starts with ``node F check passed`` or ``node F check failed`` and names the bank with the largest share. The exit status is 1 on any failure. A missing or unreadable netlist or schematic, a subcircuit or ``.ends`` that is missing, a value that is no finite number or is negative, a capacitor line without two nets and a value, a unit without w or l, a bank with no C3 or CF units, and capacitor names or nets that do not form the banks all fail with their own line. ``--extracted FILE`` and ``--adder FILE`` replace the defaults.
+
+The device capacitance of the open reset switch is in the transistor models, not in the extracted wiring, so the check leaves it out. A deck with XS3A's two devices at their extracted sizes, off as in amplification, gave 2.33 fF at 0.2 V, 2.35 fF at 0.4 V and 2.38 fF at 0.6 V on node F (ngspice ``ac`` at 1 MHz, tt, 27 C). With it, Cp_F of bank A is 0.566 % of C3 + CF, over the budget, and the row ``jinzu:budget:node_f_switch`` of the open items waits for ``jinzu size adder``.
+
+The planted fault ``node_f_detour`` stops the generator from holding the reset switch under node F's terminal, so node F of both banks detours over a bus track. Its Cp_F then reached 0.530 % in bank A and 0.556 % in bank B, and the check failed. The check is covered by pytest cases on small made-up netlists, with a case on each side of the budget, the worse bank in both orders, and each kind of garbled input.
+
+Results
+~~~~~~~
+
+The figures come from ``make layouts``, then ``signoff run signoff/bbg.toml --only drc,lvs,pex`` and ``jinzu check bbg`` after ``signoff extract signoff/bbg.toml bbg_adder``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - ``bbg_adder``
+   * - capacitor units and grid
+     - 190 units of 4.5 um by 4.5 um in 11 rows of 18 columns, 110.16 um by 66.19 um with the pads
+   * - core rows
+     - two rows of 85 columns, 26 gates each, with 6 and 5 tracks
+   * - isolated p-well
+     - 6 devices, 14.66 um by 12.50 um to the outer edge of the NWell ring
+   * - bus
+     - 10 tracks
+   * - size
+     - 110.16 um by 84.79 um
+   * - area, ``bbg_adder.area_um2``
+     - 9340.5 um²
+   * - wiring capacitance, ``bbg_adder.wiring_fF``
+     - 752.7 fF
+   * - drc, lvs and pex
+     - passed
+   * - Cp_F of bank A and bank B
+     - 8.92 fF and 8.63 fF, 0.448 % and 0.434 % of C3 + CF (1990.08 fF each)
+   * - largest parts of Cp_F in bank A
+     - VSS 5.84 fF, VREF 1.14 fF, P1A 0.67 fF, X 0.48 fF, BKA 0.36 fF
+   * - node F's wiring to the summing node and to CF's plate
+     - 24.83 fF and 18.68 fF in bank A, 25.03 fF and 18.68 fF in bank B
+   * - antenna check of ``jinzu check bbg``
+     - 0 violations
+
+The 5.84 fF to VSS comes from the grid, not the routing. Magic counts the fringe from the outer edge of the TopMetal1 plates of node F's block to the substrate nearly in full, although the Metal5 sheet reaches 0.96 um further out. A grid of 4 by 4 units alone, extracted with Magic, gave 3.33 fF from its top plates to the substrate, about 55 aF for each um of the block's outer edge. Carrying the sheets 1.5 um past the top row and shielding the gap between the C3 and CF sheets from below with the summing node on Metal4 saved only 0.28 fF, so neither was kept.
+
+The grid's wiring between top and bottom plates does not grow with the units alike, which the common-centroid array will have to weigh. A lone unit, extracted with Magic, gave 0.25 fF between its plates besides the MIM. In the grid, node F's wiring to the summing node and to CF's plate is 0.78 fF and 0.58 fF for each unit, and the summing node's wiring to the plates is 0.46 fF for the unit of bit 0, 0.51, 0.76 and 0.91 fF for each unit of bits 1 to 3, and 1.35 fF for each C1 unit (bank A). With the kit's typical unit of 31.10 fF, this alone makes the step from code -1 to code 0 1.28 times the mean C2 unit, a DNL of +0.28 LSB. The difference was not traced to single shapes by a run. The TopMetal1 straps over the plates and the Metal4 lines under the C2 and C1 columns are what a lone unit lacks.
+
+A schematic with two more C3 and CF units and one more C1 unit in each bank, units of 5 um by 5 um, XS1NA at 1.5 um, XFPA at 6 um and XR2B3P at 3 um was built and passed drc, lvs and pex under a scratch configuration that listed ``bbg_adder`` alone. It gave 200 units in 12 rows, 128.52 um by 101.57 um, and Cp_F of 0.386 % and 0.349 %. It was not run through the antenna check.
+
+Pytest cases cover the splitting into gates, the banks read from the capacitor names, the row placement with a held group, the bus's track order, straight nets and refusals, and builds in KLayout of the schematic, of one with other counts and sizes, and of six bad schematics that must stop the build.

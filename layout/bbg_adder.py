@@ -29,7 +29,8 @@ netlist = globals().get("netlist") or os.path.join(ROOT, "design", f"{CELL}.spic
 ports, devices, capacitors = schematic.read_with_capacitors(netlist, CELL)
 core = {name: d for name, d in devices.items() if d.body in RAILS}
 inside = {name: d for name, d in devices.items() if d.body not in RAILS}
-gates = logic.find(core, ports)
+elsewhere = {n for d in inside.values() for n in d.nets} | {n for c in capacitors.values() for n in c.nets}
+gates = logic.find(core, ports, elsewhere)
 request = capgrid.request_from_schematic(capacitors)
 banks = request.banks
 

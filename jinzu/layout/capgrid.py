@@ -1,6 +1,6 @@
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -58,7 +58,6 @@ class CapArray:
     cell: db.Cell
     terminals: dict
     box: db.DBox
-    units: dict = field(default_factory=dict)
 
 
 def request_from_schematic(capacitors, rows=8):
@@ -118,7 +117,6 @@ def request_from_schematic(capacitors, rows=8):
 
 @dataclass
 class _Unit:
-    bank: int
     column: int
     row: int
     top: str
@@ -199,7 +197,7 @@ def place_grid(layout, request, name):
         for block, content in (("c21", fill), ("c3", [(bank.summing, bank.node_f)] * bank.c3),
                                ("cf", [(bank.plate_f, bank.node_f)] * bank.cf)):
             for k, (bottom, top_net) in enumerate(content):
-                units.append(_Unit(index, places[(block, k // rows)], k % rows, top_net, bottom, block))
+                units.append(_Unit(places[(block, k // rows)], k % rows, top_net, bottom, block))
     total_columns = first
 
     grid = {(u.column, u.row): u for u in units}
@@ -329,4 +327,4 @@ def place_grid(layout, request, name):
     width = total_columns * pitch_x
     height = (rows - 1) * pitch_y + plate.height()
     box = db.DBox(0.0, edge, width, height)
-    return CapArray(cell, terminals, box, {(u.column, u.row): u for u in units})
+    return CapArray(cell, terminals, box)

@@ -166,14 +166,14 @@ def row_at(placed, library, width):
         raise RouteError(f"the first gate starts at column {first}, inside the end columns")
     row.slots.append(Slot(None, library.end(first, "left"), 0))
     where = first
-    for gate, column_ in placed:
-        if column_ < where:
-            raise RouteError(f"{gate.name} at column {column_} overlaps the gate before it")
-        if column_ > where:
-            row.slots.append(Slot(None, library.filler(column_ - where), where))
+    for gate, start in placed:
+        if start < where:
+            raise RouteError(f"{gate.name} at column {start} overlaps the gate before it")
+        if start > where:
+            row.slots.append(Slot(None, library.filler(start - where), where))
         cell = library.get(gate)
-        row.slots.append(Slot(gate, cell, column_))
-        where = column_ + cell.columns
+        row.slots.append(Slot(gate, cell, start))
+        where = start + cell.columns
     if width - where < END_COLUMNS:
         raise RouteError(f"the last gate ends at column {where}, inside the end columns of {width}")
     row.slots.append(Slot(None, library.end(width - where, "right"), where))

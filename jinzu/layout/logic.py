@@ -27,9 +27,9 @@ def _local(name, device, drain, gate, source, body):
 class _Pool:
     """The transistors still to be taken into gates, and where each net sits on a channel end."""
 
-    def __init__(self, devices, ports):
+    def __init__(self, devices, blocked):
         self.left = dict(devices)
-        self.ports = set(ports)
+        self.blocked = set(blocked)
 
     def uses(self, net):
         """Channel ends on net, over every transistor still left."""
@@ -51,7 +51,7 @@ def _series(pool, kind, rail):
     found = []
     for first in pool.of(kind):
         middle = _other(first, rail)
-        if middle is None or middle in RAILS or middle in pool.ports:
+        if middle is None or middle in RAILS or middle in pool.blocked:
             continue
         users = pool.uses(middle)
         if len(users) != 2 or pool.gate_uses(middle):
@@ -98,12 +98,13 @@ def _name(*devices):
     return "+".join(d.name for d in devices)
 
 
-def find(devices, ports):
+def find(devices, ports, outside=()):
     """Leaf gates of a flat list of core transistors, drawn by the gate cells of jinzu.layout.gates.
 
     Series pairs come first (nand2, nor2), then inverters, transmission gates, stacks of two
     pmos from a port and single nmos pull-downs. The net between two series devices must be
-    inner, joined to nothing else. A transistor that fits none stops the search with its name.
+    inner, joined to nothing else: no port and none of the nets in outside, which other
+    elements of the cell reach. A transistor that fits none stops the search with its name.
     """
     for device in devices.values():
         supply = "VSS" if _kind(device) == "nmos" else "VDD"
@@ -112,7 +113,7 @@ def find(devices, ports):
         if device.ng != 1:
             raise LogicError(f"{device.name}: ng={device.ng}; gate cells draw one finger")
 
-    pool = _Pool(devices, ports)
+    pool = _Pool(devices, set(ports) | set(outside))
     gates = []
     _two_input(pool, gates, "bbg_nand2", "nmos", "pmos", "VSS", "VDD")
     _two_input(pool, gates, "bbg_nor2", "pmos", "nmos", "VDD", "VSS")

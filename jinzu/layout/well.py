@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -41,7 +41,6 @@ class WellBlock:
     exits: list
     wires: dict
     outline: db.DBox
-    levels: dict = field(default_factory=dict)
 
 
 def _assign(spans):
@@ -206,7 +205,7 @@ def draw(layout, name, devices, well, ring, outside):
         if net not in outside and net not in wires:
             wires[net] = box
     outline = ptap.enlarged(WELL_OUTER, WELL_OUTER)
-    return WellBlock(cell, exits, wires, outline, levels)
+    return WellBlock(cell, exits, wires, outline)
 
 
 def _free_column(x, taken, low, high):
