@@ -1,4 +1,4 @@
-# make       builds the tables, sizes the amplifier, and builds every layout and netlist from source
+# make       builds the tables, sizes the amplifier and the adder, and builds every layout and netlist from source
 # make test  runs pytest and the own checks, then signoff run signoff/bbg.toml whole
 
 PYTHON ?= python3
@@ -31,9 +31,10 @@ tables: $(TABLES)
 build/lut/%.tt.27.npz build/lut/%.ss.-40.npz build/lut/%.ff.125.npz: $(wildcard jinzu/lut/*.py)
 	$(PYTHON) -m jinzu lut $* --L 0.13:12 --corners tt@27,ss@-40,ff@125 --jobs $(JOBS) --output build/lut --run-dir build/lut/run-$*
 
-# writes the amplifier's and the bias's sizes into their schematics
+# writes the amplifier's and the bias's sizes into their schematics, then generates the adder's from them
 sizes: $(TABLES)
 	$(PYTHON) -m jinzu size amp --spec specs/bbg.toml
+	$(PYTHON) -m jinzu size adder --spec specs/bbg.toml
 
 layouts: $(GDS) $(PAIR_GDS)
 
@@ -60,8 +61,10 @@ build/size/bbg_amp.json: $(TABLES) $(JINZU_SOURCES) specs/bbg.toml signoff/bbg.t
 	@mkdir -p $(dir $@)
 	$(PYTHON) -m jinzu size amp --spec specs/bbg.toml --check
 
-# own checks that signoff does not make: placement, antenna, the prediction score of gm and that of sigma(Vos)
+# own checks that signoff does not make: placement, antenna, the prediction score of gm and that of sigma(Vos),
+# and that the adder's schematic is the one its sizer generates
 check: layouts build/size/bbg_amp.json
+	$(PYTHON) -m jinzu size adder --spec specs/bbg.toml --check
 	$(PYTHON) -m jinzu check bbg
 	$(PYTHON) -m jinzu mismatch amp --spec specs/bbg.toml --samples 100,30,30 --jobs $(JOBS)
 

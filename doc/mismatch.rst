@@ -134,8 +134,10 @@ F's own parasitic is left out. With the architecture's counts, C1 = 16, C2 = 15
 and C3 = CF = 32 units, this is 1 + 2 Cg / 32. Without Cx it is 2.94, the
 noise gain of about 3 in the architecture. The INN units put 0.525 pF on X at
 tt by the tables, 26 units of 20 fF or 13 units of 40 fF, which raises the
-noise gain to 4.58 or 3.76. The command takes both ends of the unit's range
-until ``jinzu size adder`` fixes it.
+noise gain to 4.58 or 3.76. The table below was made in runs M1 and M2 on
+that range of units, before the adder was sized. The command now takes the
+sized unit at the kit's fast and slow capacitor corners, 28.1 and 34.1 fF, with
+the adder's own counts.
 
 =======  =============  =================  =====================================
 Corner   Noise gain     3 sigma at VPW     from
@@ -147,13 +149,12 @@ ff       3.79 to 4.64   11.0 to 13.4 mV    M1, 0.966 mV
 =======  =============  =================  =====================================
 
 The error rows allow 30 mV at 3 sigma at codes -16 and +15, and the
-architecture's budget gives 9 mV of it to the amplifier's offset. Every case
-above is at or past that budget, because the budget took the noise gain as 3
-and left the INN load on X out. The 30 mV rows themselves are not measured
-yet, since the ends bench needs the whole generator. The excess is listed in
-the open items as ``jinzu:budget:offset_at_vpw``. The adder can recover it
-with a larger unit or more units on C3 and CF, and the pair with more area at
-the cost of more Cx, which the adder sizing must weigh.
+architecture's budget gave 9 mV of it to the amplifier's offset, taking the
+noise gain as 3 and leaving the INN load on X out. Every case above is at or
+past that share. The adder sizing replaces the share with a stack of every
+error at the ends, in which the offset enters at the noise gain of the sized
+adder (Adder sizing, Error at the ends). The 30 mV rows themselves are not
+measured yet, since the ends bench needs the whole generator.
 
 Limitations
 -----------

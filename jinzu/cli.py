@@ -7,13 +7,13 @@ BUILT = {
     ("place", "pair"): "jinzu.place_pair",
     ("check", "bbg"): "jinzu.check",
     ("size", "amp"): "jinzu.size_amp",
+    ("size", "adder"): "jinzu.size_adder",
     ("lut", None): "jinzu.lut.command",
     ("mismatch", "amp"): "jinzu.mismatch_amp",
 }
 
 # subcommands of the tool that are not written yet, with their pending keys
 PLANNED = {
-    ("size", "adder"): "jinzu:size_adder",
     ("size", "pump"): "jinzu:size_pump",
     ("place", "caps"): "jinzu:place_caps",
 }

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from jinzu import pending, size_amp, tomlfile
+from jinzu import pending, size_adder, size_amp, tomlfile
 from jinzu.layout import schematic
 
 KIT_FILE = "sg13g2_moslv_mismatch.lib"
@@ -305,10 +305,16 @@ def parse_samples(text, count):
 
 
 def read_adder(path):
+    """The adder's unit counts, and its unit capacitor at the kit's fast and slow capacitor corners."""
     adder = tomlfile.load(path, MismatchError).get("adder")
-    need = ("c1_units", "c2_units", "c3_units", "cf_units", "unit_cap")
+    need = ("c1_units", "c2_units", "c3_units", "cf_units", "unit_w")
     if not isinstance(adder, dict) or any(key not in adder for key in need):
         raise MismatchError(f"{path}: [adder] needs {', '.join(need)}")
+    try:
+        kit = size_adder.read_kit()
+    except size_amp.SizingError as error:
+        raise MismatchError(str(error)) from None
+    adder["unit_cap"] = [size_adder.unit_capacitance(kit, adder["unit_w"], cap) for cap in ("bcs", "wcs")]
     return adder
 
 

@@ -1,0 +1,382 @@
+Adder sizing
+============
+
+The adder turns a bank's code into charge on its summing node and gives it
+back as VPW through C3 and CF. Each of its two banks has its own summing node
+(SUMA, SUMB) and its own node F (FA, FB), and the two take turns at the
+amplifier's input X every 400 ns. ``jinzu size adder --spec specs/bbg.toml``
+chooses the unit capacitor and the counts of C3 and CF, sizes every switch of
+a bank from the device tables, and generates the adder's schematic with the
+seed's topology and names. The plate logic and CF's gate driver keep the unit
+gates of the clock generator. With ``--check`` nothing is written, and the
+command fails when the schematic differs from the one it generates.
+
+Inputs
+------
+
+The ``[adder]`` section of the sizing file holds the designer's choices, each
+with its reason. The corners, the span and error rows and the amplifier's
+rows come from the signoff configuration. The unit's area and perimeter
+capacitance, the capacitor corners and mismatch, and the junction parameters
+of the switches come from the kit's ngspice models. VBIAS, its source
+resistance and the gate capacitance Cx of the amplifier's INN units come from
+the operating point of ``bbg_bias`` and ``bbg_amp``, solved on the tables as
+in Amplifier sizing.
+
+======================  ==============  ===============================================
+Entry                   Value           Use
+======================  ==============  ===============================================
+``unit_w``              4.5 um          side of the square ``cap_cmim`` unit
+``c1_units``            16              C1, the sign's shift of 16 LSB
+``c2_units``            15              C2 in bits of 8, 4, 2 and 1 units
+``c3_units``            29              C3, from node F to the summing node
+``cf_units``            35              CF, from node F to CF's plate
+``vref``, ``phase``     0.4 V, 400 ns   reference and the length of a bank phase
+``load``                100 pF          capacitance on VPW in every bench
+``cp_f_share``          0.5 %           budget of node F's parasitic, of C3 + CF
+``cp_f_wiring``         0.25 %          the wiring's part of it
+``settle_lsb``          0.1 LSB         residue at VPW of the resets of SUM and F
+``settle_lsb_driven``   0.005 LSB       residue of every node held by a driver
+``leakage``             1 mV            droop at VPW over one phase at ff
+``injection``           2 mV            charge injection at VPW
+``unit_margin``         2 um            array pitch over the unit's side
+``area_max``            8000 um2        the array with its dummies
+``switch``              l = 0.13 um     switch length, widths from 0.5 to 80 um in
+                                        fingers of at most 4 um
+======================  ==============  ===============================================
+
+Method
+------
+
+Every figure is taken at each signoff corner at its own supply and also at
+0.9 V and 1.32 V, seven points in all. The ss corner carries the slow
+capacitors and the ff corner the fast ones, as in the signoff configuration.
+
+Transfer
+~~~~~~~~
+
+A unit holds 1.5 fF/um2 of area at the typical corner, 0.9 and 1.1 times that
+at the fast and slow corners, and 40 aF/um of perimeter at every corner. All
+capacitors are made of the same unit, so the corners change ratios only
+through node F's parasitic Cp_F, which does not scale with the unit. VPW for
+a charge of n units times VREF is
+
+    n VREF Cu (C3 + CF + Cp_F) / (C3 CF)
+
+so the LSB is VREF/16 exactly when C3 = CF = 32 units and Cp_F is zero. Cp_F
+is XS3's junctions and gate overlap on node F plus the wiring. The least gain
+takes XS3's junctions at the largest reverse bias that node F reaches and no
+wiring, and the greatest gain takes them at the smallest reverse bias with
+the wiring's whole 0.25 %. At each swap CF's plate moves from VSS to VPW and
+draws the charge of CF in series with C3 from VPW's 100 pF. The loop restores
+it with a time constant close to the phase, so that whole kick is counted as a
+loss of gain.
+
+The noise gain from the amplifier's input to VPW is
+
+    (C_F (Cg + C3) / C3 - C3) / CF
+
+with C_F all of node F's capacitance and Cg the capacitance from the summing
+node and X to fixed voltages: C1, C2, Cx and the junctions and overlap of XS1
+and XS2. Without parasitics it is 1 + Cg (C3 + CF) / (C3 CF), as in Offset
+mismatch.
+
+Switch settling
+~~~~~~~~~~~~~~~
+
+A switch's on-resistance is VDS / ID from the tables at their first drain
+voltage of 25 mV, at the real gate and body voltages of each state in which
+the switch must conduct. The summing-node switches pass VBIAS and the F and
+plate switches VREF. XFP passes VPW from -0.4 to +0.375 V with its gate at
+VLOW + VDD and its body on VLOW, so in forward bias its VGS is VDD - VPW and
+its VSB is VPW. XFN's gate sits at the lower of VDD and VLOW + 1.6 V. A PMOS
+whose body bias lies past the tables' range of 0.4 V is left out of the
+on-resistance, which is the case for the PMOS of every transmission gate that
+passes VBIAS or VREF.
+
+A node's full effect at VPW is the number of LSB that its step can move VPW
+by, 31 for the summing node and X, 16 for node F, C1's plate and CF's plate,
+and the bit's weight for a C2 plate. The node settles when its time constant
+is at most the phase divided by the logarithm of that effect over its
+residue, 0.1 LSB for the floating nodes' resets and 0.005 LSB for driven
+nodes. Each NMOS is the smallest width on a 0.1 um grid that settles its node
+at all seven points, and each node's capacitance counts the junctions and
+overlap of every switch on it.
+
+SUM and F are coupled through C3 while a bank biases, so the slowest time
+constant of the three nodes SUM, F and PF together is found from the
+capacitance and conductance matrices and must also meet the summing node's
+limit. XS2 is widened first, up to four times its own size, and XS3 only
+after, because XS3's width adds to node F's parasitic and its charge
+injection. XS1 takes the size of XS2. The same network with the VBIAS node
+behind XS2, held by 1/gm of XMB5 and loaded by the INP gates, is reported as
+a separate figure.
+
+Leakage
+~~~~~~~
+
+The summing node and X float during a bank's amplification phase, and node F
+does too. The off switches on them are XS2, the other bank's XS1 and XS3. The
+tables give the channel current at VGS = 0, and below that the subthreshold
+slope of their first 50 mV is carried on to the switch's real negative gate
+voltage. SUM's switches see the tables' first drain voltage, 25 mV, which
+covers the amplifier's offset. XS3 sees node F's whole swing from VREF. A
+charge q lost from the summing node moves VPW by q C_F / (C3 CF), and one lost
+from node F by q / CF.
+
+Charge injection
+~~~~~~~~~~~~~~~~
+
+When a switch opens, each side takes the integral of the switch's cgs over
+the gate swing, that is half the channel charge and the whole overlap
+charge. XS2 and XS3 leave their share on SUM and F as they open. XS1 draws its
+whole channel from SUM and X as it closes and gives half of it back to X as it
+opens, so an XS1 of XS2's size leaves the opposite of XS2's charge on the
+summing node, and the two cancel. The PMOS of XS1, XS2 and XS3 is sized against
+its NMOS at the ratio, from 0.5 to 4 in steps of 0.05, that leaves the least
+charge at the worst of the seven points. The plate switches drive their nodes
+and their charge does not count. The plate TGs have a PMOS as wide as the
+NMOS.
+
+kT/C
+~~~~
+
+When the reset switches open, the charges sampled on SUM and F have the
+covariance kT times their capacitance matrix. VPW's sigma is then
+
+    sqrt(kT (G_S^2 C_SUM + C_F / CF^2 - 2 G_S C3 / CF)),   G_S = C_F / (C3 CF)
+
+which with C3 = CF = 32 units and C1 + C2 = 31 units is
+sqrt(47 kT / (256 Cu)), 0.16 mV for a 30 fF unit at 27 C.
+
+Error at the ends
+~~~~~~~~~~~~~~~~~
+
+At codes -16 and +15 the systematic part of the error adds the gain error,
+the amplifier's offset row of 1 mV and its finite gain of 60 dB at the noise
+gain, the leakage droop, the charge injection and the settling residue of
+every node that steps at that code. Each is taken at its own worst sign. The
+span rows hold when VPW at the least gain, less the kick and less the
+systematic part, still reaches -0.400 V and +0.375 V at every corner. The
+error rows hold when the larger of the two gain errors plus the systematic
+part stays within 30 mV at every corner. The Monte Carlo rows at tt add three
+sigma of the amplifier's offset row of 3 mV at the noise gain, kT/C, and the
+capacitor mismatch of the kit (1 % um over the unit's side) in C1 or C2, C3
+and CF.
+
+Area
+~~~~
+
+The array is estimated as both banks' units on a near-square grid with a ring
+of dummy units round it, at a pitch of the unit's side plus 2 um. The
+schematic holds no dummy units yet. The number it draws comes from a
+placeholder that gives 0 until ``jinzu place caps`` gives its own count.
+
+Results
+-------
+
+Run A1. The unit is 4.5 um square, 31.09 fF typical, 28.06 fF fast and
+34.13 fF slow. C3 = 29 and CF = 35 units make a gain 0.89 % above VREF/16
+before node F's parasitic, and XS3 adds 32.3 fF on node F, 1.6 % of C3 + CF at
+tt.
+
+Transfer at the signoff corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+===========  ==============  ==========  ======  =================================  ==================  ================  ===================
+Corner       LSB, mV         Noise gain  Kick    Switches' part at -16 and +15, mV  VPW at -16, V       VPW at +15, V     Random, 3 sigma, mV
+===========  ==============  ==========  ======  =================================  ==================  ================  ===================
+tt           25.61 to 25.67  4.23        0.51 %  0.14, 0.14                         -0.4108 to -0.4077  0.3822 to 0.3851  12.71
+ss_cold_low  25.58 to 25.64  4.09        0.56 %  1.89, 2.07                         -0.4103 to -0.4071  0.3816 to 0.3846  12.30
+ff_hot_high  25.65 to 25.72  4.41        0.46 %  1.24, 1.24                         -0.4115 to -0.4084  0.3829 to 0.3857  13.25
+===========  ==============  ==========  ======  =================================  ==================  ================  ===================
+
+The LSB runs from the least to the greatest gain, and VPW from the least gain
+with the kick to the greatest gain. kT/C is 0.41 to 0.59 mV at 3 sigma, a
+small part of the random column, which the amplifier's offset sets.
+
+=========================  ==============  ========  =========================
+Row                        Worst           Limit     Where
+=========================  ==============  ========  =========================
+span                       0.15 mV beyond  the end   ss_cold_low, code +15
+error and error_ends       18.25 mV        30 mV     ff_hot_high, code -16
+error_mc, mean + 3 sigma   28.70 mV        30 mV     tt, code -16
+=========================  ==============  ========  =========================
+
+The span and the Monte Carlo row pull the counts in opposite directions
+(run A4). With C3 = 30 and CF = 34 the span falls 1.74 mV short at
+ss_cold_low, and with 28 and 36 the Monte Carlo row reaches 31.61 mV. With 29
+and 35, units of 4 and 5 um leave the span 0.10 and 0.50 mV short.
+
+Switches
+~~~~~~~~
+
+Sizes of one bank, where b is the bank's letter, and time constants at their
+worst point, which is ss_cold_low (-40 C, 0.9 V) for every switch. A
+transmission gate's NMOS and PMOS carry the N and P of the schematic's names.
+The margin is the limit over the time constant.
+
+=============  ============  ============  ======  ======  =======  =======  =========
+Switch         NMOS          PMOS          Node    C, fF   R, kOhm  tau, ns  Margin
+=============  ============  ============  ======  ======  =======  =======  =========
+XS1b           w=6.8u ng=2   w=10.2u ng=4  X       543.1   5.5      2.99     15.3
+XS2b           w=6.8u ng=2   w=10.2u ng=4  SUMb    2074.3  5.5      11.42    6.11
+XS3b           w=17.6u ng=6  w=24.6u ng=8  Fb      2222.3  28.7     63.77    1.24
+XR2b0          w=0.7u        w=0.7u        P2b0    36.1    1754     63.25    1.19
+XR2b1          w=1.1u        w=1.1u        P2b1    71.0    866      61.44    1.09
+XR2b2          w=1.8u        w=1.8u        P2b2    140.6   394      55.34    1.08
+XR2b3          w=2.8u        w=2.8u        P2b3    279.0   187      52.04    1.04
+XR1b           w=5.8u ng=2   w=5.8u ng=2   P1b     555.8   87.8     48.80    1.02
+XZ2b0 to XZ1b  w=0.5u        none          plates          3.4               26 to 610
+XFPb           w=2.5u        none          PFb     555.6   84.6     47.00    1.05
+XFNb           w=0.5u        none          PFb     1197.8  4.4      5.30     9.35
+=============  ============  ============  ======  ======  =======  =======  =========
+
+Every switch has l=0.13u. The resets of SUM, F and PF together have a
+slowest time constant of 69.3 ns against 69.7 ns. XS2 is four times the size
+that SUM alone needs, and XS3 was widened further to meet this.
+
+XFP meets its limit in forward bias at ss_cold_low and 0.9 V, with VGS of
+0.525 V and VSB of 0.375 V. Its time constant puts a pole at 3.39 MHz in the
+loop, about 8 degrees of phase at the amplifier's crossover of 455 kHz
+(Amplifier sizing, run Z1).
+
+===============  ============  ======  ============  ====================================
+Floating nodes   At VPW        Budget  Worst point   Parts
+===============  ============  ======  ============  ====================================
+leakage          0.357 mV      1 mV    ff, 0.9 V     SUM 140 pA, 0.129 mV; F 559 pA,
+                                                     0.228 mV
+injection        1.14 mV       2 mV    ff, 0.9 V     XS3 1.12 fC; XS2 and XS1 0.022 fC
+                                                     each, cancelling
+===============  ============  ======  ============  ====================================
+
+The PMOS to NMOS ratio that leaves the least charge is 1.5 for XS1 and XS2
+and 1.4 for XS3. One bank loads BKb with 55.4 fF of gate and BKb_B with
+58.0 fF at tt, within the 100 fF on each bank phase in the clock bench.
+
+Unit size
+~~~~~~~~~
+
+Figures at tt with the switches of run A1. The offset column is three times
+the amplifier's sigma row of 1 mV at the noise gain.
+
+=========  =======  ==========  ==============  ==============  ==========
+Unit, um   Cu, fF   Noise gain  Offset 3 sigma  kT/C 3 sigma    Array, um2
+=========  =======  ==========  ==============  ==============  ==========
+3.5        18.9     5.06        15.17 mV        0.64 mV         7744
+4.0        24.6     4.56        13.69 mV        0.55 mV         9216
+4.5        31.1     4.23        12.68 mV        0.49 mV         10816
+5.0        38.3     3.99        11.96 mV        0.44 mV         12544
+5.5        46.3     3.81        11.43 mV        0.40 mV         14400
+=========  =======  ==========  ==============  ==============  ==========
+
+kT/C is small at every size. A smaller unit raises the offset at VPW, and a
+larger one raises the kick of CF at every swap and the area. Only the 4.5 um
+unit closes both the span and the Monte Carlo row (run A4). The estimated array of
+10816 um2 is over the 8000 um2 aimed at, and it is listed in the open items
+until the array placer gives its area.
+
+Checks of the estimates
+-----------------------
+
+Run A2 drove each node of one bank back from the far end of its step through
+its switches of run A1 onto a capacitor of the node's whole capacitance, at
+ss, -40 C and 0.9 V, with VBIAS an ideal source. Run A3 let F rest at VREF on
+its capacitance and opened XS3 with 200 ps edges.
+
+=================================  =========================  =========  ========
+Node                               Residue                    Run A2     Run A1
+=================================  =========================  =========  ========
+F from 0.2125 V, code -16          1.25 mV                    128 ns     324 ns
+F from 0.5875 V, code +15          1.25 mV                    309 ns     324 ns
+SUM from 0.492 V                   0.53 mV                    74 ns      66 ns
+P1 from 0 V                        0.125 mV                   170 ns     394 ns
+PF from 0 V to +0.375 V            0.125 mV                   172 ns     379 ns
+=================================  =========================  =========  ========
+
+The run A1 column is the time constant times the logarithm of the node's
+effect over its residue. Every node settles within the 400 ns phase. The
+resistance at 25 mV is close for F from above, where XS3 stays near
+threshold all the way, and conservative where the switch starts with more
+gate drive. SUM settles 13 % slower than estimated, inside its margin of 6.
+
+==============  ============  ============
+Point of A3     Run A3, fC    Run A1, fC
+==============  ============  ============
+ff, 0.9 V       +1.61         +1.12
+ff, 1.32 V      -0.58         -0.89
+tt, 1.2 V       +0.29         -0.15
+ss, 0.9 V       +1.62         +1.13
+==============  ============  ============
+
+The simulated charge is within 0.5 fC of the estimate, and its largest value,
+1.62 fC, moves VPW by 1.5 mV, inside the 2 mV budget.
+
+What is estimated
+-----------------
+
+Every figure here is an estimate from the tables and the kit's parameters.
+None comes from a simulation of the adder. The junction capacitances use the
+kit's diffusion areas of a single device, not the layout's. The settling
+criterion takes each node alone with its far ends held, except for the
+coupled resets of SUM, F and PF, and sums the residues at their worst sign.
+The split of the channel charge in half, and with it the cancellation of XS1
+against XS2, is assumed. The leakage below VGS = 0 is an extrapolation. The
+junctions' own leakage and the gate leakage are not counted, and the kit's
+bottom-junction saturation current puts the former far below the channel
+leakage. The kick is the whole charge of CF's series network, which bounds
+the loop's recovery. The amplifier enters through its rows, not through its
+predicted figures, and its own noise is not counted.
+
+Open items
+~~~~~~~~~~
+
+Three things are not met and are listed in the open items as
+``jinzu:size_adder:*``. The sizer fails when one of them is met but still
+listed, or missed and not listed.
+
+The summing nodes are reset to VBIAS, whose source is 1/gm of XMB5, 46 to
+77 kOhm, with the INP gates on it. The reset of SUM through XS2 and VBIAS then
+has a time constant of up to 172 ns at ff and 0.9 V against 70 ns. The net
+charge of a reset is zero, since F's reset takes back what the plates put on
+SUM, so the effect on VPW is smaller than this time constant implies, but it
+is not estimated. A reservoir capacitor on VBIAS, or a buffer, would remove
+it.
+
+XS3 must reset node F to VREF at ss, -40 C and 0.9 V, where its NMOS sees a
+VGS of 0.5 V with 0.4 V of body bias and works near threshold. Its junctions
+and overlap put 1.8 % of C3 + CF on node F at ff, against the 0.5 % budget of
+the architecture. The gain counts it, but the planted fault of a detour on
+node F must be sized against this larger base. Resetting F to a voltage
+nearer VSS, where an NMOS conducts well at 0.9 V, would shrink XS3 severalfold.
+The transfer does not depend on F's reset voltage, only node F's swing does.
+
+The array's estimated area exceeds 8000 um2, as above.
+
+Schematic
+---------
+
+The first line of the schematic says that the command generated it. The nets
+and instance names are those of the seed, with the summing nodes named SUMA
+and SUMB and the sign bits SA and SB on the ports. With the seed's sizes and
+counts the generated netlist repeats the seed line for line, which a test
+holds. Dummy units are drawn as capacitors with both plates on VSS, once the
+placeholder gives a count.
+
+Runs
+----
+
+====  ==========================================================================
+Run   What was run
+====  ==========================================================================
+A1    ``jinzu size adder --spec specs/bbg.toml``, with ``--tables`` on the
+      tables of run G2 (Device tables), and the amplifier and bias of run Z1
+A4    the command of A1 with ``--check`` on copies of the sizing file with a
+      unit of 4.5 um and C3 and CF of 30 and 34 or 28 and 36, and with units of
+      4 and 5 um at 29 and 35
+A2    ``benches/study/plain.sh FOLDER mos_ss -40 0.9
+      benches/study/adder_reset.sp``
+A3    ``benches/study/plain.sh FOLDER SECTION TEMP VDD
+      benches/study/adder_injection.sp`` at ``mos_ff`` 125 C 0.9 V and 1.32 V,
+      ``mos_tt`` 27 C 1.2 V and ``mos_ss`` -40 C 0.9 V
+====  ==========================================================================

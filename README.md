@@ -6,8 +6,8 @@ jinzu sizes and places analog blocks on IHP SG13G2. Its first design is `bbg`, a
 
 | Command | What it does |
 |---|---|
-| `make` | builds the device tables, writes the sizes of `jinzu size amp` into the schematics, and builds every layout and netlist from source, and the views |
-| `make test` | runs pytest, builds the device tables, checks that the schematics hold the sizer's sizes, runs `jinzu check bbg` and `jinzu mismatch amp`, then `signoff run signoff/bbg.toml` whole |
+| `make` | builds the device tables, writes the sizes of `jinzu size amp` into the schematics, generates the adder's schematic with `jinzu size adder`, and builds every layout and netlist from source, and the views |
+| `make test` | runs pytest, builds the device tables, checks that the schematics hold the sizers' sizes, runs `jinzu check bbg` and `jinzu mismatch amp`, then `signoff run signoff/bbg.toml` whole |
 
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`. `.ci/run` installs what they need and calls `make test`.
 
@@ -32,7 +32,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 | `jinzu lut DEVICE --L A:B --corners LIST` | built: ngspice sweeps of one transistor stored as tables, and the lookup `jinzu.lut` |
 | `jinzu size amp --spec specs/bbg.toml` | built: sizes the pair, load, sink path, output stage and bias of the amplifier from the tables and writes them into the schematics |
 | `jinzu mismatch amp --spec specs/bbg.toml` | built: sigma(Vos) of the amplifier predicted from device areas, the kit's mismatch parameters and the tables, each device's share, the offset at VPW, and a fixed-seed Monte Carlo that scores the prediction |
-| `jinzu size adder`, `jinzu size pump`, `jinzu place caps` | not built; each exits with status 2 and has a row in `signoff/pending` |
+| `jinzu size adder --spec specs/bbg.toml` | built: chooses the adder's unit capacitor and counts against the span and error rows, sizes its switches from the tables for settling, leakage and charge injection, and generates its schematic |
+| `jinzu size pump`, `jinzu place caps` | not built; each exits with status 2 and has a row in `signoff/pending` |
 
 ## Repository
 
@@ -43,7 +44,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 | `design/` | SPICE schematic of every cell |
 | `layout/` | KLayout Python generators, one per cell |
 | `benches/` | ngspice testbenches |
-| `benches/study/` | runs outside CI: the stand-in for the rate, the crossing study of the clock generator, and the speed and interpolation error of the device tables |
+| `benches/study/` | runs outside CI: the stand-in for the rate, the crossing study of the clock generator, the speed and interpolation error of the device tables, and the adder's reset and charge injection at its sized switches |
 | `signoff/` | `bbg.toml`, the specification `bbg.limits.toml` (a copy of the locked table, never edited) and `pending` |
 | `views/` | symbol, LEF and Verilog-A model (not generated yet) |
 | `doc/` | design notes, the design review table and studies, among them the transient settings, the crossing study and the device tables |
