@@ -7,13 +7,13 @@ CHECKS = ("placement", "antenna", "prediction")
 
 def add_arguments(parser):
     parser.add_argument("cells", nargs="*", metavar="CELL",
-                        help="cells to check (default: placement takes every cell named in a [[pair]] entry, "
+                        help="cells to check (default: placement takes every cell named in a [[pair]] or [[caps]] entry, "
                              "antenna every cell of --config; the prediction score always takes bbg_bias and "
                              "bbg_amp)")
     parser.add_argument("--gds", default="build/gds", metavar="DIR",
                         help="folder that holds CELL.gds for the placement check (default: build/gds)")
     parser.add_argument("--spec", default="specs/bbg.toml", metavar="FILE",
-                        help="placement inputs with the [[pair]] entries (default: specs/bbg.toml)")
+                        help="placement inputs with the [[pair]] and [[caps]] entries (default: specs/bbg.toml)")
     parser.add_argument("--only", choices=CHECKS,
                         help="run one check (default: placement, antenna, then prediction)")
     parser.add_argument("--config", default="signoff/bbg.toml", metavar="FILE",

@@ -5,6 +5,7 @@ import sys
 # subcommands that exist; each module gives add_arguments(parser) and run(args)
 BUILT = {
     ("place", "pair"): "jinzu.place_pair",
+    ("place", "caps"): "jinzu.place_caps",
     ("check", "bbg"): "jinzu.check",
     ("size", "amp"): "jinzu.size_amp",
     ("lut", None): "jinzu.lut.command",
@@ -15,7 +16,6 @@ BUILT = {
 PLANNED = {
     ("size", "adder"): "jinzu:size_adder",
     ("size", "pump"): "jinzu:size_pump",
-    ("place", "caps"): "jinzu:place_caps",
 }
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from jinzu import tomlfile
+from jinzu import placement_caps, tomlfile
 
 ROLE_KEY = 1
 ROLE_TEXT = re.compile(r"jinzu role=(A|B|dummy)")
@@ -70,7 +70,9 @@ class Unit:
 class Report:
     items: list = field(default_factory=list)
     pairs: int = 0
+    arrays: int = 0
     offsets: list = field(default_factory=list)
+    moments: list = field(default_factory=list)
 
     def add(self, label, topic, passed, text):
         self.items.append(Item(label, topic, passed, text))
@@ -81,16 +83,23 @@ class Report:
 
     def lines(self):
         lines = [item.line() for item in self.items]
+        figures = []
         if self.offsets:
             offset, label, axis = max(self.offsets, key=lambda entry: entry[0])
-            largest = f"largest centroid offset {um(offset)} um"
-            if offset:
-                largest += f" ({label}, {axis})"
-        else:
-            largest = "no centroid measured"
+            figures.append(f"largest centroid offset {um(offset)} um" + (f" ({label}, {axis})" if offset else ""))
+        elif self.pairs or not self.arrays:
+            figures.append("no centroid measured")
+        if self.moments:
+            moment, label, which = max(self.moments, key=lambda entry: entry[0])
+            figures.append(f"largest moment {um(round(moment, 4))} um ({label}, {which})")
+        largest = "; ".join(figures)
+        parts = [count(self.pairs, "pair")] if self.pairs or not self.arrays else []
+        if self.arrays:
+            parts.append(count(self.arrays, "capacitor array"))
+        checked = " and ".join(parts)
         failed = [f"{item.label} {item.topic}" for item in self.items if not item.passed]
         if self.passed:
-            lines.append(f"{PASSED}: {count(len(self.items), 'item')} on {count(self.pairs, 'pair')}, {largest}")
+            lines.append(f"{PASSED}: {count(len(self.items), 'item')} on {checked}, {largest}")
         elif not self.items:
             lines.append(f"{FAILED}: nothing was checked")
         else:
@@ -111,25 +120,31 @@ def um(value):
 # spec
 
 def read_spec(path):
+    """[[pair]] and [[caps]] entries of the placement file, pairs first."""
     path = Path(path)
     data = tomlfile.load(path, SpecError)
+    schematics = data.get("schematics", "design/{cell}.spice")
+    if not isinstance(schematics, str):
+        raise SpecError(f"{path}: 'schematics' = {schematics!r} is not a path template")
 
-    entries = data.get("pair")
-    if not entries:
-        raise SpecError(f"{path} has no [[pair]] entry")
-    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
-        raise SpecError(f"{path}: 'pair' must be an array of tables ([[pair]])")
-
-    pairs = []
-    for number, entry in enumerate(entries, 1):
-        pairs.append(pair_from(entry, f"{path} [[pair]] entry {number}"))
+    found = []
+    for key, read in (("pair", pair_from),
+                      ("caps", lambda entry, where: placement_caps.array_from(entry, where, schematics, SpecError))):
+        entries = data.get(key, [])
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise SpecError(f"{path}: '{key}' must be an array of tables ([[{key}]])")
+        for number, entry in enumerate(entries, 1):
+            found.append(read(entry, f"{path} [[{key}]] entry {number}"))
+    if not found:
+        raise SpecError(f"{path} has no [[pair]] or [[caps]] entry")
 
     seen = set()
-    for pair in pairs:
-        if pair.label in seen:
-            raise SpecError(f"{path}: pair {pair.label} is listed twice")
-        seen.add(pair.label)
-    return pairs
+    for entry in found:
+        key = (type(entry), entry.label)
+        if key in seen:
+            raise SpecError(f"{path}: {'pair' if isinstance(entry, Pair) else 'array'} {entry.label} is listed twice")
+        seen.add(key)
+    return found
 
 
 def pair_from(entry, where):
@@ -325,41 +340,50 @@ def check_guard(report, label, layout, cell, row):
 def check(spec_path, gds_dir, cells=None):
     report = Report()
     try:
-        pairs = read_spec(spec_path)
+        entries = read_spec(spec_path)
     except SpecError as error:
         report.add("spec", "read", False, str(error))
         return report
 
-    listed = list(dict.fromkeys(pair.cell for pair in pairs))
+    listed = list(dict.fromkeys(entry.cell for entry in entries))
     for cell in cells or listed:
-        chosen = [pair for pair in pairs if pair.cell == cell]
+        chosen = [entry for entry in entries if entry.cell == cell]
         if not chosen:
-            report.add(cell, "spec", False, f"no [[pair]] entry for cell {cell} in {spec_path}")
+            report.add(cell, "spec", False, f"no [[pair]] or [[caps]] entry for cell {cell} in {spec_path}")
             continue
         check_cell(report, Path(gds_dir) / f"{cell}.gds", cell, chosen)
     return report
 
 
-def check_cell(report, path, cell, pairs):
+def topic(entry):
+    return "pair" if isinstance(entry, Pair) else "array"
+
+
+def check_cell(report, path, cell, entries):
     try:
         layout = read_layout(path)
     except LayoutError as error:
         report.add(cell, "layout", False, str(error))
-        for pair in pairs:
-            report.add(pair.label, "pair", False, "not checked, the layout cannot be read")
+        for entry in entries:
+            report.add(entry.label, topic(entry), False, "not checked, the layout cannot be read")
         return
 
     top = layout.cell(cell)
     if top is None or not top.is_top():
         state = "not found" if top is None else "not a top cell"
         report.add(cell, "layout", False, f"cell {cell} is {state} in {path}")
-        for pair in pairs:
-            report.add(pair.label, "pair", False, f"not checked, top cell {cell} is {state}")
+        for entry in entries:
+            report.add(entry.label, topic(entry), False, f"not checked, top cell {cell} is {state}")
         return
 
-    for pair in pairs:
-        report.pairs += 1
+    for entry in entries:
+        if isinstance(entry, Pair):
+            report.pairs += 1
+            judge = check_pair
+        else:
+            report.arrays += 1
+            judge = placement_caps.check_array
         try:
-            check_pair(report, layout, top, pair)
+            judge(report, layout, top, entry)
         except Exception as error:
-            report.add(pair.label, "pair", False, f"check stopped: {type(error).__name__}: {error}")
+            report.add(entry.label, topic(entry), False, f"check stopped: {type(error).__name__}: {error}")

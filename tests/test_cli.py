@@ -3,8 +3,7 @@ import pytest
 from jinzu.cli import PLANNED, main
 
 
-@pytest.mark.parametrize("words", [["size", "adder"],
-                                   ["size", "pump"], ["place", "caps"]])
+@pytest.mark.parametrize("words", [["size", "adder"], ["size", "pump"]])
 def test_unbuilt_command_fails_with_one_line(words, capsys):
     assert main(words) == 2
     message = capsys.readouterr().err.strip().splitlines()

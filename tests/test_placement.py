@@ -346,7 +346,7 @@ def test_missing_spec_fails(tmp_path, run):
 
 @pytest.mark.parametrize("text, says", [
     ("[[pair]\ncell = 'bbg_amp'\n", "cannot be read"),
-    ("# no pairs yet\n", "no [[pair]] entry"),
+    ("# no pairs yet\n", "no [[pair]] or [[caps]] entry"),
     ("pair = [1, 2]\n", "must be an array of tables"),
     ("[[pair]]\ncell = 'bbg_amp'\nname = 'input'\ndevice = 'x'\npattern = 'ABBA'\nguard = true\n",
      "'dummies' is missing"),
@@ -413,7 +413,7 @@ def test_cell_without_pair_entry_fails(tmp_path, run):
     build(tmp_path, {"input": Row()})
     code, lines = run("bbg_bias")
     assert_failed(code, lines)
-    assert "no [[pair]] entry for cell bbg_bias" in item(lines, "bbg_bias", "spec")
+    assert "no [[pair]] or [[caps]] entry for cell bbg_bias" in item(lines, "bbg_bias", "spec")
 
 
 # command line and the project's own spec

@@ -1,0 +1,704 @@
+import math
+import re
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from jinzu.layout import kit, schematic
+
+UNITS = {"cap_cmim": "cmim"}
+
+MIM = (36, 0)
+METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+
+# rule values of the kit's deck, in um
+WIDE_SPACE = 0.25
+MIM_SPACE = 0.60
+TM1_WIDTH = 1.64
+TM1_SPACE = 1.64
+TM2_WIDTH = 2.00
+TM2_SPACE = 2.00
+CUT = {VIA3: 0.19, VIA4: 0.19, TOPVIA1: 0.42, TOPVIA2: 0.90}
+
+# drawing conventions of the array
+SHIELD = 0.30
+PLATE_LINK = 0.60
+TRACK = 0.30
+TRACK_PITCH = 0.60
+BUS_GAP = 0.50
+SUMMING_GAP = 3.00
+TOP_PAD = 2.00
+PAD = {METAL3: 0.40, METAL4: 0.40, METAL5: 0.80, TOPMETAL1: TOP_PAD, TOPMETAL2: TOP_PAD}
+STACK = [METAL3, VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2]
+TERMINAL = 0.60
+
+NAMES = ["C1"] + [f"C2.{bit}" for bit in range(16)] + ["C3", "CF"]
+
+
+class CapError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Counts:
+    """Units of one bank; c2 holds the units of each DAC bit, least significant bit first."""
+
+    c1: int
+    c2: tuple
+    c3: int
+    cf: int
+
+    def capacitors(self):
+        return ([("C1", self.c1)] + [(f"C2.{bit}", units) for bit, units in enumerate(self.c2)]
+                + [("C3", self.c3), ("CF", self.cf)])
+
+    def text(self):
+        return f"{self.c1}:{'+'.join(str(n) for n in reversed(self.c2))}:{self.c3}:{self.cf}"
+
+
+def group_of(capacitor):
+    """Rows that hold a capacitor: S for C1 and the DAC bits, whose top plate is the summing node."""
+    return capacitor if capacitor in ("C3", "CF") else "S"
+
+
+def binary_bits(total):
+    """Units of each bit, least significant first, of a DAC of 2^n - 1 units."""
+    if total < 1 or total & (total + 1):
+        raise CapError(f"C2 of {total} units cannot be split in binary bits; give 2^n - 1 units "
+                       "or the bits, e.g. 8+4+2+1")
+    return tuple(1 << bit for bit in range(total.bit_length()))
+
+
+def parse_counts(text):
+    """'16:15:32:32' or '16:8+4+2+1:32:32' (C2 most significant bit first) -> Counts."""
+    parts = str(text).strip().split(":")
+    if len(parts) != 4:
+        raise CapError(f"counts {text!r} must be C1:C2:C3:CF, e.g. 16:15:32:32")
+
+    def whole(word, what):
+        if not re.fullmatch(r"\d+", word.strip()):
+            raise CapError(f"{what} {word!r} in {text!r} is not a whole number of units")
+        return int(word)
+
+    c1, c3, cf = (whole(parts[k], name) for k, name in ((0, "C1"), (2, "C3"), (3, "CF")))
+    if "+" in parts[1]:
+        bits = tuple(reversed([whole(word, "a C2 bit") for word in parts[1].split("+")]))
+    else:
+        bits = binary_bits(whole(parts[1], "C2"))
+    return check_counts(Counts(c1, bits, c3, cf))
+
+
+def as_counts(counts):
+    """Counts from Counts, from text such as 16:15:32:32, or from a mapping with c1, c2, c3 and cf."""
+    if isinstance(counts, Counts):
+        return check_counts(counts)
+    if isinstance(counts, str):
+        return parse_counts(counts)
+    try:
+        c1, c2, c3, cf = (counts[key] for key in ("c1", "c2", "c3", "cf"))
+    except (KeyError, TypeError):
+        raise CapError(f"counts {counts!r} need c1, c2, c3 and cf") from None
+    bits = binary_bits(c2) if isinstance(c2, int) and not isinstance(c2, bool) else c2
+    try:
+        bits = tuple(bits)
+    except TypeError:
+        raise CapError(f"c2 {c2!r} is neither a number of units nor a list of bits") from None
+    return check_counts(Counts(c1, bits, c3, cf))
+
+
+def check_counts(counts):
+    if not counts.c2:
+        raise CapError("C2 needs at least one bit")
+    for name, units in counts.capacitors():
+        if not isinstance(units, int) or isinstance(units, bool) or units < 1:
+            raise CapError(f"{name} has {units!r} units; every capacitor needs at least one")
+    for name in ("C3", "CF"):
+        units = getattr(counts, name.lower())
+        if units % 2:
+            raise CapError(f"{name} has {units} units; C3 and CF need even counts, because an odd unit "
+                           "can only sit at a row end of their rows, far from the centroid")
+    return counts
+
+
+@dataclass(frozen=True)
+class Nets:
+    """Net names of the array; {bank} is the bank's letter and {bit} the DAC bit."""
+
+    summing: str = "SUM{bank}"
+    node_f: str = "F{bank}"
+    shift: str = "P1{bank}"
+    dac: str = "P2{bank}{bit}"
+    feedback: str = "PF{bank}"
+    ground: str = "VSS"
+
+    def plates(self, capacitor, bank):
+        """(top, bottom) net of a unit; the top plate is cap_cmim's PLUS."""
+        if capacitor == "dummy":
+            return self.ground, self.ground
+        summing, node_f = self.summing.format(bank=bank), self.node_f.format(bank=bank)
+        if capacitor == "C1":
+            return summing, self.shift.format(bank=bank)
+        if capacitor.startswith("C2."):
+            return summing, self.dac.format(bank=bank, bit=capacitor[3:])
+        if capacitor == "C3":
+            return node_f, summing
+        if capacitor == "CF":
+            return node_f, self.feedback.format(bank=bank)
+        raise CapError(f"unknown capacitor {capacitor}")
+
+    def of_bank(self, counts, bank):
+        """Every net of one bank, node F last."""
+        bottoms = [self.plates(name, bank)[1] for name, _ in counts.capacitors()]
+        summing = self.summing.format(bank=bank)
+        ordered = [net for net in bottoms if net != summing]
+        return list(dict.fromkeys(ordered)) + [summing, self.node_f.format(bank=bank)]
+
+
+# placement plan, without the kit
+
+@dataclass
+class Row:
+    bank: str
+    group: str
+
+
+@dataclass
+class Plan:
+    counts: Counts
+    banks: tuple
+    columns: int
+    rows: list
+    slots: dict = field(default_factory=dict)
+    links: list = field(default_factory=list)
+    bridges: list = field(default_factory=list)
+
+    @property
+    def dummies(self):
+        return sum(1 for capacitor, _ in self.slots.values() if capacitor == "dummy")
+
+    @property
+    def spares(self):
+        return sum(1 for (j, i), (capacitor, _) in self.slots.items()
+                   if capacitor == "dummy" and 0 <= j < self.columns and 0 <= i < len(self.rows))
+
+    def side(self, bank):
+        return -1 if bank == self.banks[0] else 1
+
+    def shared(self, i):
+        """Columns where rows i and i + 1 both hold a unit, nearest the side of row i's bank first."""
+        found = [j for j in range(self.columns)
+                 if self.slots[(j, i)][0] != "dummy" and self.slots[(j, i + 1)][0] != "dummy"]
+        return found if self.side(self.rows[i].bank) < 0 else found[::-1]
+
+    def blocks(self, bank):
+        """Runs of adjacent C3 and CF rows of one bank, bottom to top."""
+        found, run = [], []
+        for i, row in enumerate(self.rows + [Row(None, "S")]):
+            if row.bank == bank and row.group != "S":
+                run.append(i)
+            elif run:
+                found.append(run)
+                run = []
+        return found
+
+
+def _interleave(pairs, capacitors):
+    """Capacitor of each pair slot, spreading every capacitor evenly over the slots."""
+    total = sum(count for _, count in capacitors)
+    given = {name: 0 for name, _ in capacitors}
+    order = []
+    for step in range(total):
+        name = max(capacitors, key=lambda item: (item[1] * (step + 1) / total - given[item[0]], item[1]))[0]
+        given[name] += 1
+        order.append(name)
+    return list(zip(pairs, order))
+
+
+def _pairs(columns, low, high, taken=()):
+    """Point-symmetric slot pairs of two rows, centre columns first."""
+    middle = (columns - 1) / 2
+    found = [((j, low), (columns - 1 - j, high)) for j in range(columns) if (j, low) not in taken]
+    return sorted(found, key=lambda pair: (abs(pair[0][0] - middle), pair[0][0]))
+
+
+def _fill(plan, bank, pairs, capacitors, what):
+    wanted = [(name, units // 2) for name, units in capacitors if units // 2]
+    needed = sum(count for _, count in wanted)
+    if needed > len(pairs):
+        raise CapError(f"bank {bank} {what}: {needed} unit pairs do not fit {len(pairs)} slot pairs")
+    # spares take the outermost pairs; the rest are dealt across the row from one end to the other
+    used = sorted(pairs[:needed], key=lambda pair: (pair[0][1], pair[0][0]))
+    for pair, name in _interleave(used, wanted):
+        for slot in pair:
+            plan.slots[slot] = (name, bank)
+    for pair in pairs[needed:]:
+        for slot in pair:
+            plan.slots[slot] = ("dummy", None)
+
+
+def _layout_rows(k3, kf, banks):
+    first, second = banks
+    upper = [Row(first, "CF")] * kf + [Row(first, "C3")] * k3 + [Row(first, "S"), Row(second, "S")]
+    upper += [Row(second, "C3")] * k3 + [Row(second, "CF")] * kf
+    return list(reversed(upper)) + upper
+
+
+def make_plan(counts, banks=("A", "B")):
+    """Slots of every unit: both banks' capacitors in point-symmetric pairs and a ring of dummies.
+
+    Rows from the centre out: CF and C3 of the first bank, the C1 and C2 rows of the first and then
+    the second bank, C3 and CF of the second bank, mirrored below the centre.
+    """
+    counts = as_counts(counts)
+    banks = tuple(banks)
+    if len(banks) != 2 or len(set(banks)) != 2:
+        raise CapError(f"banks {banks!r}: the array draws two banks, which share one centroid")
+
+    summing = [(name, units) for name, units in counts.capacitors() if group_of(name) == "S"]
+    odd = sorted((name for name, units in summing if units % 2), key=lambda name: dict(summing)[name])
+    pairs_s = sum(units // 2 for _, units in summing)
+
+    best = None
+    for columns in range(max(pairs_s + len(odd), 2), pairs_s + len(odd) + max(counts.c3, counts.cf) + 2):
+        k3 = math.ceil(counts.c3 / (2 * columns))
+        kf = math.ceil(counts.cf / (2 * columns))
+        rows = 4 * (1 + k3 + kf)
+        score = (columns * rows, abs(columns - rows))
+        if best is None or score < best[0]:
+            best = (score, columns, k3, kf)
+    _, columns, k3, kf = best
+    rows = _layout_rows(k3, kf, banks)
+    plan = Plan(counts=counts, banks=banks, columns=columns, rows=rows)
+    count = len(rows)
+    centre = count // 2
+
+    def row_pairs(bank, group):
+        return [(i, count - 1 - i) for i in range(centre) if rows[i].bank == bank and rows[i].group == group]
+
+    # an odd unit of the first bank sits next to the centre column of its lower row, the second bank's
+    # in the point-symmetric slot of the first bank's upper row, joined to its own row above
+    first, second = banks
+    (low, high), = row_pairs(first, "S")
+    middle = (columns - 1) / 2
+    near = sorted(range(columns), key=lambda j: (abs(j - middle), j))
+    singles = []
+    for t, name in enumerate(odd):
+        j = near[t]
+        plan.slots[(j, low)] = (name, first)
+        plan.slots[(columns - 1 - j, high)] = (name, second)
+        plan.links.append(((columns - 1 - j, high), (columns - 1 - j, high + 1)))
+        singles.append((j, low))
+    _fill(plan, first, _pairs(columns, low, high, singles), summing, "C1 and C2")
+
+    # the first bank's upper row is cut there and bridged over the cut on TopMetal2
+    runs, run = [], []
+    for j in range(columns):
+        if plan.slots[(j, high)][1] == first:
+            run.append(j)
+        elif run:
+            runs.append(run)
+            run = []
+    runs = [run for run in runs + [run] if run]
+    plan.bridges = [(high, left[-1], right[0]) for left, right in zip(runs, runs[1:])]
+
+    (low, high), = row_pairs(second, "S")
+    _fill(plan, second, _pairs(columns, low, high), summing, "C1 and C2")
+    middle_row = (count - 1) / 2
+    for bank in banks:
+        for group, units in (("C3", counts.c3), ("CF", counts.cf)):
+            pairs = []
+            for low, high in row_pairs(bank, group):
+                pairs += _pairs(columns, low, high)
+            pairs.sort(key=lambda pair: (abs(pair[0][0] - middle), abs(pair[0][1] - middle_row), pair[0]))
+            _fill(plan, bank, pairs, [(group, units)], group)
+
+    for lower, upper in plan.links:
+        if plan.slots.get(upper, ("dummy", None))[1] != plan.slots[lower][1]:
+            raise CapError(f"the odd unit at {lower} has no unit of its bank above it; the rows are too short")
+    for bank in banks:
+        for block in plan.blocks(bank):
+            for i in block[:-1]:
+                if not plan.shared(i):
+                    raise CapError(f"rows {i} and {i + 1} of bank {bank} have no column with a unit in both, "
+                                   "so node F cannot join them; the rows are too short")
+
+    # ring
+    for j in range(-1, columns + 1):
+        for i in range(-1, count + 1):
+            if j in (-1, columns) or i in (-1, count):
+                plan.slots[(j, i)] = ("dummy", None)
+    return plan
+
+
+def dummy_count(counts, banks=("A", "B")):
+    """Dummy units that the array draws for these counts of one bank: the ring and the spare slots."""
+    return make_plan(counts, banks).dummies
+
+
+# drawing
+
+@dataclass
+class CapRequest:
+    counts: Counts
+    unit: str = "cap_cmim"
+    w: str = "4.5u"
+    l: str = "4.5u"
+    banks: tuple = ("A", "B")
+    cell: str = "bbg_adder"
+    name: str = "array"
+    nets: Nets = field(default_factory=Nets)
+
+    @property
+    def cell_name(self):
+        return f"{self.cell}__caps_{self.name}"
+
+    def check(self):
+        self.counts = as_counts(self.counts)
+        if self.unit not in UNITS:
+            raise CapError(f"unit {self.unit!r} is not one of {', '.join(UNITS)}")
+        for key in ("w", "l"):
+            try:
+                value = kit.um(getattr(self, key))
+            except ValueError:
+                raise CapError(f"{key} {getattr(self, key)!r} is not a size such as 4.5u") from None
+            if value <= 0 or abs(value / 0.01 - round(value / 0.01)) > 1e-6:
+                raise CapError(f"{key} {getattr(self, key)!r} must be positive and on the 10 nm grid")
+        if not self.cell or not self.name:
+            raise CapError("the array needs a cell and a name")
+        return self
+
+
+@dataclass
+class Unit:
+    slot: tuple
+    capacitor: str
+    bank: str
+    top: str
+    bottom: str
+    mim: object
+    metal5: object
+    plate: object
+
+
+@dataclass
+class CapArray:
+    request: CapRequest
+    plan: Plan
+    cell: object
+    units: dict
+    terminals: dict
+    bbox: object
+    pitch: tuple
+
+
+def _rect(cell, spec, box):
+    return kit.rect(cell, spec, box.left, box.bottom, box.right, box.top)
+
+
+def _square(x, y, size):
+    return db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def _stack(cell, x, y, lowest, highest):
+    """Cuts and pads from one metal up to another at (x, y)."""
+    first, last = STACK.index(lowest), STACK.index(highest)
+    for spec in STACK[first:last + 1]:
+        _rect(cell, spec, _square(x, y, CUT.get(spec, PAD.get(spec))))
+
+
+def unit_geometry(layout, request):
+    pcell = layout.create_cell(UNITS[request.unit], kit.LIBRARY,
+                               {"w": f"{kit.um(request.w):g}u", "l": f"{kit.um(request.l):g}u"})
+    if pcell is None:
+        kit.library()
+        raise RuntimeError(f"PCell {UNITS[request.unit]} of {kit.LIBRARY} could not be made")
+    shapes = {}
+    for spec in (MIM, METAL5, TOPMETAL1):
+        found = kit.boxes(pcell, spec)
+        if len(found) != 1:
+            raise RuntimeError(f"{request.unit} {request.w} x {request.l}: the PCell drew {len(found)} shapes on {spec}")
+        shapes[spec] = found[0]
+    return pcell, shapes[MIM], shapes[METAL5], shapes[TOPMETAL1]
+
+
+class _Drawing:
+    def __init__(self, layout, request):
+        self.request = request
+        self.nets = request.nets
+        self.plan = plan = make_plan(request.counts, request.banks)
+        pcell, mim, metal5, plate = unit_geometry(layout, request)
+        if plate.width() < TOP_PAD or plate.height() < TOP_PAD:
+            raise CapError(f"the TopMetal1 plate of a {request.w} x {request.l} unit is too small for a TopVia2")
+        self.metal5 = metal5
+        self.pitch_x = _up(max(metal5.width() + WIDE_SPACE, plate.width() + TM1_SPACE, mim.width() + MIM_SPACE))
+        self.pitch_y = _up(max(metal5.height() + 2 * WIDE_SPACE + SHIELD, plate.height() + TM1_SPACE,
+                               mim.height() + MIM_SPACE))
+        self.count = len(plan.rows)
+        self.cell = layout.create_cell(request.cell_name)
+
+        self.units = {}
+        middle = mim.center()
+        for slot in sorted(plan.slots, key=lambda s: (s[1], s[0])):
+            capacitor, bank = plan.slots[slot]
+            x, y = self.centre(*slot)
+            trans = db.DTrans(kit.snap(x - middle.x), kit.snap(y - middle.y))
+            instance = self.cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
+            role = "jinzu cap=dummy" if capacitor == "dummy" else f"jinzu cap={capacitor} bank={bank}"
+            instance.set_property(kit.ROLE_KEY, role)
+            top, bottom = self.nets.plates(capacitor, bank)
+            self.units[slot] = Unit(slot, capacitor, bank, top, bottom, mim.transformed(trans),
+                                    metal5.transformed(trans), plate.transformed(trans))
+
+    def centre(self, j, i):
+        return (kit.snap((j - (self.plan.columns - 1) / 2) * self.pitch_x),
+                kit.snap((i - (self.count - 1) / 2) * self.pitch_y))
+
+    def dummy(self, slot):
+        return self.units[slot].capacitor == "dummy"
+
+    def rect(self, spec, x0, y0, x1, y1):
+        return kit.rect(self.cell, spec, x0, y0, x1, y1)
+
+    def via(self, spec, x, y):
+        _rect(self.cell, spec, _square(x, y, CUT[spec]))
+
+    def first(self, i, side, net, which):
+        """Column of the unit of row i nearest the bank's side whose top or bottom plate is on net."""
+        ordered = range(self.plan.columns) if side < 0 else range(self.plan.columns - 1, -1, -1)
+        for j in ordered:
+            if getattr(self.units[(j, i)], which) == net:
+                return j
+        raise CapError(f"row {i} has no unit on {net}")
+
+    def plates(self):
+        """Neighbours on one net joined; dummies merged into bands and tied top to bottom."""
+        half = TM1_WIDTH / 2
+        for (j, i), unit in self.units.items():
+            x, y = self.centre(j, i)
+            right = self.units.get((j + 1, i))
+            if right is not None:
+                if right.top == unit.top:
+                    self.rect(TOPMETAL1, unit.plate.right, y - half, right.plate.left, y + half)
+                if self.dummy((j, i)) and self.dummy((j + 1, i)):
+                    self.rect(METAL5, unit.metal5.right, unit.metal5.bottom, right.metal5.left, unit.metal5.top)
+                    self.via(TOPVIA1, (unit.mim.right + right.mim.left) / 2, y)
+                elif right.bottom == unit.bottom:
+                    self.rect(METAL5, unit.metal5.right, unit.metal5.bottom, right.metal5.left,
+                              unit.metal5.bottom + PLATE_LINK)
+            above = self.units.get((j, i + 1))
+            if above is not None and self.dummy((j, i)) and self.dummy((j, i + 1)):
+                self.rect(TOPMETAL1, x - half, unit.plate.top, x + half, above.plate.bottom)
+                self.rect(METAL5, unit.metal5.left, unit.metal5.top, unit.metal5.right, above.metal5.bottom)
+                self.via(TOPVIA1, x, (unit.mim.top + above.mim.bottom) / 2)
+        for lower, upper in self.plan.links:
+            self.column_link(lower[0], lower[1])
+
+    def column_link(self, j, i):
+        x, _ = self.centre(j, i)
+        half = TM1_WIDTH / 2
+        self.rect(TOPMETAL1, x - half, self.units[(j, i)].plate.top, x + half, self.units[(j, i + 1)].plate.bottom)
+
+    def shields(self):
+        """A ground line between a row of C3 and a row whose bottom plates switch, joined to the ring."""
+        left, right = self.units[(-1, 0)].metal5, self.units[(self.plan.columns, 0)].metal5
+        for i in range(self.count - 1):
+            groups = {self.plan.rows[i].group, self.plan.rows[i + 1].group}
+            if "C3" in groups and len(groups) == 2:
+                y = (self.units[(0, i)].metal5.top + self.units[(0, i + 1)].metal5.bottom) / 2
+                self.rect(METAL5, left.right, y - SHIELD / 2, right.left, y + SHIELD / 2)
+
+    def buses(self):
+        """x of the Metal3 bus of each net beside the ring, the summing node set apart, node F outermost."""
+        self.bus_x, self.f_x = {}, {}
+        left, right = self.units[(-1, 0)].metal5, self.units[(self.plan.columns, 0)].metal5
+        for bank in self.plan.banks:
+            side = self.plan.side(bank)
+            edge = left.left if side < 0 else right.right
+            order = self.nets.of_bank(self.plan.counts, bank)
+            *others, summing, node_f = order
+            for k, net in enumerate(others):
+                self.bus_x[net] = kit.snap(edge + side * (BUS_GAP + TRACK / 2 + k * TRACK_PITCH))
+            last = self.bus_x[others[-1]]
+            self.bus_x[summing] = kit.snap(last + side * (TRACK + SUMMING_GAP))
+            self.f_x[node_f] = kit.snap(self.bus_x[summing] + side * (TOP_PAD / 2 + TM2_SPACE + TM2_WIDTH / 2))
+        self.reach = {net: [] for net in list(self.bus_x) + list(self.f_x)}
+
+    def to_bus(self, net, y, x_from, side):
+        x = self.bus_x[net]
+        end = x + side * TRACK / 2
+        self.rect(METAL4, min(x_from, end), y - TRACK / 2, max(x_from, end), y + TRACK / 2)
+        self.via(VIA3, x, y)
+        self.reach[net].append(y)
+
+    def strap(self, x0, x1, y):
+        self.rect(TOPMETAL2, min(x0, x1) - TOP_PAD / 2, y - TM2_WIDTH / 2, max(x0, x1) + TOP_PAD / 2, y + TM2_WIDTH / 2)
+
+    def summing_rows(self):
+        """Under C1 and C2 a Metal4 track for each net; the top plates leave over the ring on TopMetal2."""
+        room = int((self.metal5.height() - 2 * TRACK) / TRACK_PITCH) + 1
+        for i, row in enumerate(self.plan.rows):
+            if row.group != "S":
+                continue
+            _, y = self.centre(0, i)
+            order = list(self.bus_x)
+            found = sorted({self.units[(j, i)].bottom for j in range(self.plan.columns) if not self.dummy((j, i))},
+                           key=order.index)
+            if len(found) > room:
+                raise CapError(f"row {i} needs {len(found)} Metal4 tracks under its units, {room} fit")
+            for k, net in enumerate(found):
+                track_y = kit.snap(y + (k - (len(found) - 1) / 2) * TRACK_PITCH)
+                members = [j for j in range(self.plan.columns) if self.units[(j, i)].bottom == net]
+                side = self.plan.side(self.units[(members[0], i)].bank)
+                inner = max(members) if side < 0 else min(members)
+                for j in members:
+                    self.via(VIA4, self.centre(j, i)[0], track_y)
+                self.to_bus(net, track_y, self.centre(inner, i)[0] - side * (CUT[VIA4] / 2 + 0.1), side)
+
+            side = self.plan.side(row.bank)
+            summing = self.nets.summing.format(bank=row.bank)
+            x, _ = self.centre(self.first(i, side, summing, "top"), i)
+            self.via(TOPVIA2, x, y)
+            _stack(self.cell, self.bus_x[summing], y, VIA3, TOPMETAL2)
+            self.strap(x, self.bus_x[summing], y)
+            self.reach[summing].append(y)
+        for i, j0, j1 in self.plan.bridges:
+            _, y = self.centre(j0, i)
+            for j in (j0, j1):
+                self.via(TOPVIA2, self.centre(j, i)[0], y)
+            self.strap(self.centre(j0, i)[0], self.centre(j1, i)[0], y)
+
+    def node_f(self):
+        """C3 and CF rows: bottom plates leave on Metal4; each block of rows joined and strapped out once."""
+        middle_row = (self.count - 1) / 2
+        for i, row in enumerate(self.plan.rows):
+            if row.group == "S":
+                continue
+            side = self.plan.side(row.bank)
+            net = self.nets.plates(row.group, row.bank)[1]
+            x, y = self.centre(self.first(i, side, net, "bottom"), i)
+            self.via(VIA4, x, y)
+            self.to_bus(net, y, x - side * (CUT[VIA4] / 2 + 0.1), side)
+        for bank in self.plan.banks:
+            side = self.plan.side(bank)
+            node_f = self.nets.node_f.format(bank=bank)
+            for block in self.plan.blocks(bank):
+                for i in block[:-1]:
+                    self.column_link(self.plan.shared(i)[0], i)
+                i = min(block, key=lambda i: abs(i - middle_row))
+                x, y = self.centre(self.first(i, side, node_f, "top"), i)
+                self.via(TOPVIA2, x, y)
+                self.strap(x, self.f_x[node_f], y)
+                self.reach[node_f].append(y)
+
+    def terminals(self):
+        """Buses down to terminals at the bottom edge; node F ends in a stack on the side edge."""
+        bottom = self.units[(0, -1)].metal5.bottom - TERMINAL
+        found = {}
+        for net, x in self.bus_x.items():
+            if not self.reach[net]:
+                raise CapError(f"net {net} reaches no bus")
+            self.rect(METAL3, x - TRACK / 2, bottom, x + TRACK / 2, max(self.reach[net]) + PAD[METAL4] / 2)
+            found[net] = [("Metal3", db.DBox(x - TRACK / 2, bottom, x + TRACK / 2, bottom + TERMINAL))]
+        for bank in self.plan.banks:
+            side = self.plan.side(bank)
+            net = self.nets.node_f.format(bank=bank)
+            x, ys = self.f_x[net], self.reach[net]
+            self.rect(TOPMETAL2, x - TM2_WIDTH / 2, min(ys) - TM2_WIDTH / 2, x + TM2_WIDTH / 2, max(ys) + TM2_WIDTH / 2)
+            y = kit.snap((min(ys) + max(ys)) / 2)
+            _stack(self.cell, x, y, METAL3, TOPMETAL2)
+            outer = x + side * TM2_WIDTH / 2
+            box = db.DBox(min(outer, x - side * PAD[METAL3] / 2), y - PAD[METAL3] / 2,
+                          max(outer, x - side * PAD[METAL3] / 2), y + PAD[METAL3] / 2)
+            _rect(self.cell, METAL3, box)
+            found[net] = [("Metal3", box)]
+
+        ring_y = self.centre(0, -1)[1]
+        _stack(self.cell, 0.0, ring_y, METAL3, METAL5)
+        self.rect(METAL3, -TRACK / 2, bottom, TRACK / 2, ring_y)
+        found[self.nets.ground] = [("Metal3", db.DBox(-TRACK / 2, bottom, TRACK / 2, bottom + TERMINAL))]
+        return found
+
+
+def _up(value):
+    return math.ceil(value * 100 - 1e-6) / 100
+
+
+def place_caps(layout, request, labels=False):
+    """Draw the array in its own cell of layout; the common centroid of the units is at (0, 0)."""
+    request.check()
+    drawing = _Drawing(layout, request)
+    drawing.plates()
+    drawing.shields()
+    drawing.buses()
+    drawing.summing_rows()
+    drawing.node_f()
+    terminals = drawing.terminals()
+    if labels:
+        for net, boxes in terminals.items():
+            kit.pin(drawing.cell, boxes[0][1], net, metal=3)
+    return CapArray(request=request, plan=drawing.plan, cell=drawing.cell, units=drawing.units,
+                    terminals=terminals, bbox=drawing.cell.dbbox(), pitch=(drawing.pitch_x, drawing.pitch_y))
+
+
+# capacitor units of a schematic
+
+def schematic_counts(path, cell, banks=("A", "B"), nets=Nets()):
+    """Units of each capacitor of each bank and the dummies, counted from the cap_cmim instances of cell.
+
+    Returns ({bank: {capacitor: units}}, dummies, (w, l)); a unit on nets of no capacitor is an error.
+    """
+    try:
+        with open(path) as handle:
+            lines = schematic._lines(handle.read())
+    except (OSError, UnicodeDecodeError, schematic.SchematicError) as error:
+        raise CapError(f"{path}: cannot be read: {error}") from None
+    inside = False
+    found = {bank: {} for bank in banks}
+    dummies = 0
+    sizes = set()
+    seen = False
+    for number, line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            seen = seen or inside
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        positional = [word for word in words if "=" not in word]
+        if len(positional) < 2 or positional[-1] not in UNITS:
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if len(positional) != 4:
+            raise CapError(f"{path}:{number}: {words[0]} needs two nets and the model")
+        if params.get("m", "1") != "1":
+            raise CapError(f"{path}:{number}: {words[0]} has m={params['m']}; draw each unit as its own instance")
+        top, bottom = positional[1], positional[2]
+        sizes.add((params.get("w"), params.get("l")))
+        if (top, bottom) == (nets.ground, nets.ground):
+            dummies += 1
+            continue
+        for bank in banks:
+            match = [name for name in NAMES if nets.plates(name, bank) == (top, bottom)]
+            if match:
+                found[bank][match[0]] = found[bank].get(match[0], 0) + 1
+                break
+        else:
+            raise CapError(f"{path}:{number}: {words[0]} joins {top} and {bottom}, which are the plates of no capacitor")
+    if not seen:
+        raise CapError(f"{path}: no subcircuit {cell}")
+    if len(sizes) > 1:
+        raise CapError(f"{path}: the units of {cell} differ in size: {sorted(sizes, key=str)}")
+    return found, dummies, (sizes.pop() if sizes else None)
