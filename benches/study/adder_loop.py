@@ -1,5 +1,6 @@
 """Closed-loop transfer of bias, amplifier, clock generator and adder, with stand-ins for the negative region."""
 import argparse
+import json
 import math
 import os
 import re
@@ -17,6 +18,7 @@ CORNERS = {
     "ss_cold_low": ("ss", "wcs", -40, 0.9),
     "ff_hot_high": ("ff", "bcs", 125, 1.32),
 }
+SIZER_CORNER = {"tt": "tt", "ss_cold_low": "ss", "ff_hot_high": "ff"}
 CELLS = ("bbg_bias", "bbg_amp", "bbg_clkgen", "bbg_adder")
 END = "adder loop run done"
 AVERAGE = re.compile(r"^(vpw_late|vpw_early)\s*=\s*(\S+)", re.MULTILINE)
@@ -74,8 +76,8 @@ Bgnb gnb 0 V = v(vlow) + v(bkb)
 Bgpa gpa 0 V = v(vlow) + min(v(bka), v(bkad))
 Bgpb gpb 0 V = v(vlow) + min(v(bkb), v(bkbd))
 
-* VAMP starts at the code's ideal level
-.ic v(vamp)={vamp0}
+* VAMP starts at the code's ideal level, CMP and X at the operating point that jinzu size amp predicts
+.ic v(vamp)={vamp0} v(cmp)={cmp0:.4f} v(x)={x0:.4f}
 .control
 set num_threads=1
 tran 0.1n {stop}n 0 20n
@@ -113,8 +115,17 @@ def clock(vdd, stop):
     return " ".join(f"{t:g}n {v:g}" for t, v in points)
 
 
-def deck(corner, code, netlists, stop):
+def start(corner, predictions):
+    """CMP and X of the closed loop as jinzu size amp predicts them."""
+    data = json.loads(Path(predictions).read_text())
+    name = SIZER_CORNER[corner]
+    vdd = data["corners"][name]["vdd"]
+    return vdd - data["devices"]["bbg_amp.XMP"][name]["vgs"], data["devices"]["bbg_bias.XMB5"][name]["vgs"]
+
+
+def deck(corner, code, netlists, stop, predictions="build/size/bbg_amp.json"):
     process, cap, temp, vdd = CORNERS[corner]
+    cmp0, x0 = start(corner, predictions)
     sign, mag = (1, code + 16) if code < 0 else (0, code)
     models = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / "models"
     includes = "\n".join(f".include {(Path(netlists) / f'{cell}.spice').resolve()}" for cell in CELLS)
@@ -122,7 +133,7 @@ def deck(corner, code, netlists, stop):
     bits = {f"mag{k}": vdd * ((mag >> k) & 1) for k in range(4)}
     return DECK.format(corner=corner, code=code, models=models, process=process, cap=cap, options=options(),
                        temp=temp, vdd=vdd, vref=VREF, includes=includes, sign=vdd * sign, **bits,
-                       vamp0=target + vdd * sign, stop=stop, burst=BURST, clock=clock(vdd, stop), early=stop - 1600, middle=stop - 800, end=END)
+                       vamp0=target + vdd * sign, cmp0=cmp0, x0=x0, stop=stop, burst=BURST, clock=clock(vdd, stop), early=stop - 1600, middle=stop - 800, end=END)
 
 
 def run(corner, code, netlists, root, stop):
