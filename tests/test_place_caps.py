@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -13,7 +14,9 @@ from jinzu.layout import caps
 
 ROOT = Path(__file__).resolve().parents[1]
 NOMINAL = "16:15:32:32"
+SIZED = "16:15:29:35"
 COUNTS = [NOMINAL, "16:8+4+2+1:30:30", "16:15:34:34", "16:15:32:28", "15:15:32:32", "16:7:32:32", "4:3:4:4"]
+UNEVEN = [SIZED, "16:15:35:29", "16:15:31:33", "16:15:29:32", "16:15:32:31", "8:7:15:17", "4:3:5:5"]
 
 
 def one_line_error(capsys):
@@ -39,8 +42,7 @@ def test_counts_are_read(text, bits):
     ("16:x:32:32", "is not a whole number"),
     ("16:8++1:32:32", "is not a whole number"),
     ("0:15:32:32", "at least one"),
-    ("16:15:33:32", "even counts"),
-    ("16:15:32:31", "even counts"),
+    ("16:15:0:32", "at least one"),
 ])
 def test_bad_counts_refused(text, says):
     with pytest.raises(caps.CapError, match=says):
@@ -73,7 +75,7 @@ def moments(plan):
     return found
 
 
-@pytest.mark.parametrize("text", COUNTS)
+@pytest.mark.parametrize("text", COUNTS + UNEVEN)
 def test_plan_keeps_counts_and_centroids(text):
     plan = caps.make_plan(text)
     counts = caps.parse_counts(text)
@@ -83,13 +85,100 @@ def test_plan_keeps_counts_and_centroids(text):
     for bank in "AB":
         for capacitor, units in counts.capacitors():
             assert drawn[(bank, capacitor)] == units
-    odd = {name for name, units in counts.capacitors() if units % 2}
+    odd = {name for name, units in counts.capacitors() if units % 2 and caps.group_of(name) == "S"}
+    uneven = counts.c3 % 2 or counts.cf % 2
     for (bank, capacitor), (x, y) in moments(plan).items():
         if capacitor in odd:
             assert abs(x) <= 0.5 * len(odd) and abs(y) <= len(plan.rows) / 2
+        elif uneven and capacitor in ("C3", "CF"):
+            assert math.hypot(x, y) <= caps.UNEVEN_MOMENT + 1e-9, (bank, capacitor)
         else:
             assert (x, y) == (0, 0), (bank, capacitor)
     assert drawn[(None, "dummy")] == plan.dummies == caps.dummy_count(text)
+
+
+def test_sized_counts_take_the_narrowest_array_within_the_moment():
+    plan = caps.make_plan(SIZED)
+    assert (plan.columns, len(plan.rows), plan.dummies) == (18, 12, 90)
+    worst = max(math.hypot(x, y) for (bank, capacitor), (x, y) in moments(plan).items() if capacitor in ("C3", "CF"))
+    assert worst < 1
+    counts = caps.parse_counts(SIZED)
+    for columns in (16, 17):
+        with pytest.raises(caps.UnevenError, match="first moments within"):
+            caps._plan_at(counts, ("A", "B"), columns, 1, 1, [(n, u) for n, u in counts.capacitors()
+                                                              if caps.group_of(n) == "S"], ["C2.0"])
+
+
+def test_a_moment_bound_just_under_the_best_widens_the_array(monkeypatch):
+    plan = caps.make_plan(SIZED)
+    best = max(math.hypot(x, y) for (bank, capacitor), (x, y) in moments(plan).items() if capacitor in ("C3", "CF"))
+    monkeypatch.setattr(caps, "UNEVEN_MOMENT", best - 1e-3)
+    wider = caps.make_plan(SIZED)
+    assert wider.columns > plan.columns
+    monkeypatch.setattr(caps, "UNEVEN_MOMENT", best + 1e-3)
+    assert caps.make_plan(SIZED).columns == plan.columns
+
+
+def test_uneven_counts_that_fit_no_width_are_refused(monkeypatch):
+    monkeypatch.setattr(caps, "UNEVEN_MOMENT", 0.1)
+    with pytest.raises(caps.CapError, match="no split of 29 C3 and 35 CF units"):
+        caps.make_plan(SIZED)
+
+
+@pytest.mark.parametrize("text", COUNTS + UNEVEN)
+def test_every_run_of_c3_and_cf_leaves_or_is_joined(text):
+    plan = caps.make_plan(text)
+    count = len(plan.rows)
+    for bank in "AB":
+        side = plan.side(bank)
+        rows = [i for i, row in enumerate(plan.rows) if row.bank == bank and row.group != "S"]
+        runs = {(i, k): run for i in rows for k, run in enumerate(caps._runs(plan, bank, i))}
+        reached = set()
+        for place in plan.exits:
+            if plan.slots[(place.column, place.row)][1] != bank:
+                continue
+            key = next(key for key, run in runs.items() if key[0] == place.row and run[1] <= place.column <= run[2])
+            beyond = range(place.column + 1, plan.columns) if side > 0 else range(place.column)
+            units = [j for j in beyond if plan.slots[(j, place.row)][0] != "dummy"]
+            assert (place.kind == "side" and not units) or (place.kind == "ring" and place.row in (0, count - 1))
+            reached.add(key)
+        for _ in rows:
+            for j, i in plan.joins:
+                low, high = plan.slots[(j, i)], plan.slots[(j, i + 1)]
+                if low[1] != bank:
+                    continue
+                assert low == high and low[0] in ("C3", "CF")
+                keys = [key for key, run in runs.items() if key[0] in (i, i + 1) and run[1] <= j <= run[2]]
+                if any(key in reached for key in keys):
+                    reached.update(keys)
+        assert reached == set(runs), (bank, sorted(set(runs) - reached))
+    if not (plan.counts.c3 % 2 or plan.counts.cf % 2):
+        assert plan.joins == [] and {place.kind for place in plan.exits} == {"side"}
+
+
+def test_routes_refuse_a_run_with_no_way_out():
+    plan = caps.make_plan(NOMINAL)
+    runs = {4: [("C3", 0, 9), ("CF", 10, 15)], 5: [("C3", 0, 15)], 6: [("CF", 0, 15)], 7: [("C3", 0, 15)]}
+    with pytest.raises(caps.CapError, match="CF units of bank A in row 4, columns 10 to 15, have no way out"):
+        caps._routes(plan, "A", runs)
+
+    # the same run joined to its own capacitor in the row above, or drawn in the first row next to the ring
+    runs[5] = [("CF", 0, 15)]
+    joins, exits = caps._routes(plan, "A", runs)
+    assert joins == [(10, 4)] and all(place.kind == "side" for place in exits)
+    runs = {0: [("CF", 0, 5), ("C3", 6, 9), ("CF", 10, 15)], 1: [("C3", 0, 15)]}
+    joins, exits = caps._routes(plan, "B", runs)
+    assert caps.Exit(15, 0, "side") in exits and caps.Exit(15, 1, "side") in exits
+    assert joins == [(9, 0)] and caps.Exit(5, 0, "ring") in exits
+    runs[1] = [("CF", 0, 2), ("C3", 3, 15)]
+    joins, exits = caps._routes(plan, "B", runs)
+    assert sorted(joins) == [(2, 0), (9, 0)] and [place for place in exits if place.kind == "ring"] == [caps.Exit(5, 0, "ring")]
+
+
+def test_routes_refuse_rows_that_share_no_column():
+    plan = caps.make_plan(NOMINAL)
+    with pytest.raises(caps.CapError, match="rows 0 and 1 of bank B have no column with a unit in both"):
+        caps._routes(plan, "B", {0: [("CF", 0, 6)], 1: [("C3", 8, 15)]})
 
 
 @pytest.mark.parametrize("text", COUNTS)
@@ -103,7 +192,7 @@ def test_odd_units_are_point_symmetric_and_joined(text):
         assert upper == (lower[0], lower[1] + 1)
 
 
-@pytest.mark.parametrize("text", COUNTS)
+@pytest.mark.parametrize("text", COUNTS + UNEVEN)
 def test_ring_is_complete_and_spares_sit_at_row_ends(text):
     plan = caps.make_plan(text)
     columns, count = plan.columns, len(plan.rows)
@@ -117,7 +206,7 @@ def test_ring_is_complete_and_spares_sit_at_row_ends(text):
         assert not any(row[inner[0]:inner[1]]), (i, row)
 
 
-@pytest.mark.parametrize("text", COUNTS)
+@pytest.mark.parametrize("text", COUNTS + UNEVEN)
 def test_rows_keep_each_node_f_together(text):
     plan = caps.make_plan(text)
     first, second = plan.blocks("A"), plan.blocks("B")
@@ -177,7 +266,7 @@ def test_command_refuses(tmp_path, capsys, words, says):
     assert not output.exists()
 
 
-@pytest.mark.parametrize("text", ["16:15:33:32", "2:1:2:2", "16:15"])
+@pytest.mark.parametrize("text", ["16:12:32:32", "2:1:2:2", "16:15"])
 def test_command_refuses_counts(tmp_path, capsys, text):
     assert main(["place", "caps", text, "--output", str(tmp_path / "a.gds")]) == 2
     assert one_line_error(capsys).startswith("jinzu place caps: ")
@@ -202,7 +291,7 @@ def write_schematic(path, counts):
     path.write_text("\n".join(lines + [".ends bbg_adder", ""]))
 
 
-@pytest.mark.parametrize("text", [NOMINAL, "4:3:4:4"])
+@pytest.mark.parametrize("text", [NOMINAL, "4:3:4:4", SIZED, "16:15:29:32"])
 def test_drawn_array_passes_the_placement_check(tmp_path, capsys, text):
     output = tmp_path / "array.gds"
     assert main(["place", "caps", text, "--output", str(output)]) == 0
@@ -248,7 +337,7 @@ import json, sys
 sys.path.insert(0, root)
 from jinzu.layout import caps, kit
 layout = kit.new_layout()
-placed = caps.place_caps(layout, caps.CapRequest(counts=caps.parse_counts(counts)))
+placed = caps.place_caps(layout, caps.CapRequest(counts=caps.parse_counts(counts), grid=float(grid)))
 box = placed.bbox
 print(json.dumps({"bbox": [box.left, box.bottom, box.right, box.top], "cell": placed.cell.name,
                   "units": len(placed.units), "pitch": placed.pitch,
@@ -261,8 +350,8 @@ def test_api_gives_terminals_at_the_edge(tmp_path):
     script = tmp_path / "api.py"
     script.write_text(API)
     environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
-    done = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"root={ROOT}", "-rd", f"counts={NOMINAL}"],
-                          env=environment, capture_output=True, text=True)
+    done = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"root={ROOT}", "-rd", f"counts={NOMINAL}",
+                           "-rd", "grid=0"], env=environment, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     found = json.loads(done.stdout.strip().splitlines()[-1])
     left, bottom, right, top = found["bbox"]
@@ -275,3 +364,25 @@ def test_api_gives_terminals_at_the_edge(tmp_path):
             assert layer == "Metal3"
             assert abs(y0 - bottom) < 1e-6 or abs(x0 - left) < 1e-6 or abs(x1 - right) < 1e-6, net
     assert abs((left + right) / 2) < 1e-6 and (right - left, top - bottom) == pytest.approx((130.75, 90.8))
+
+
+def test_terminals_on_a_grid(tmp_path):
+    script = tmp_path / "api.py"
+    script.write_text(API)
+    environment = dict(os.environ, KLAYOUT_PATH=str(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"))
+    done = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"root={ROOT}", "-rd", f"counts={SIZED}",
+                           "-rd", "grid=0.51"], env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = json.loads(done.stdout.strip().splitlines()[-1])
+    bottom = found["bbox"][1]
+    xs = [(x0 + x1) / 2 for boxes in found["terminals"].values() for _, x0, y0, x1, y1 in boxes if abs(y0 - bottom) < 1e-6]
+    assert len(xs) == 15
+    for x in xs:
+        assert abs(x / 0.51 - round(x / 0.51)) < 1e-6, x
+    assert min(abs(a - b) for a in xs for b in xs if a != b) >= 0.51 - 1e-6
+
+
+@pytest.mark.parametrize("grid", [-0.5, "0.51", True])
+def test_a_bad_grid_is_refused(grid):
+    with pytest.raises(caps.CapError, match="grid"):
+        caps.CapRequest(counts=NOMINAL, grid=grid).check()

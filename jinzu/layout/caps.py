@@ -39,11 +39,20 @@ TOP_PAD = 2.00
 PAD = {METAL3: 0.40, METAL4: 0.40, METAL5: 0.80, TOPMETAL1: TOP_PAD, TOPMETAL2: TOP_PAD}
 STACK = [METAL3, VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMETAL2]
 TERMINAL = 0.60
+METAL_SPACE = 0.21
+JOIN = 1.00
+# lines of ring exits under the ring row, inset from the edge that faces the array; the bottom ring row
+# keeps its middle clear for the ground stack
+RING_LINES = (0.60, 1.20, 1.80)
 
 NAMES = ["C1"] + [f"C2.{bit}" for bit in range(16)] + ["C3", "CF"]
 
 
 class CapError(ValueError):
+    pass
+
+
+class UnevenError(CapError):
     pass
 
 
@@ -120,11 +129,6 @@ def check_counts(counts):
     for name, units in counts.capacitors():
         if not isinstance(units, int) or isinstance(units, bool) or units < 1:
             raise CapError(f"{name} has {units!r} units; every capacitor needs at least one")
-    for name in ("C3", "CF"):
-        units = getattr(counts, name.lower())
-        if units % 2:
-            raise CapError(f"{name} has {units} units; C3 and CF need even counts, because an odd unit "
-                           "can only sit at a row end of their rows, far from the centroid")
     return counts
 
 
@@ -170,6 +174,15 @@ class Row:
     group: str
 
 
+@dataclass(frozen=True)
+class Exit:
+    """Where the bottom plates of a run of C3 or CF units leave: beside the row or through the ring next to it."""
+
+    column: int
+    row: int
+    kind: str
+
+
 @dataclass
 class Plan:
     counts: Counts
@@ -179,6 +192,8 @@ class Plan:
     slots: dict = field(default_factory=dict)
     links: list = field(default_factory=list)
     bridges: list = field(default_factory=list)
+    joins: list = field(default_factory=list)
+    exits: list = field(default_factory=list)
 
     @property
     def dummies(self):
@@ -255,7 +270,9 @@ def make_plan(counts, banks=("A", "B")):
     """Slots of every unit: both banks' capacitors in point-symmetric pairs and a ring of dummies.
 
     Rows from the centre out: CF and C3 of the first bank, the C1 and C2 rows of the first and then
-    the second bank, C3 and CF of the second bank, mirrored below the centre.
+    the second bank, C3 and CF of the second bank, mirrored below the centre. With an odd C3 or CF
+    count each bank has one C3 and one CF row in each half, and the narrowest array whose rows take
+    both capacitors' units with small first moments is drawn.
     """
     counts = as_counts(counts)
     banks = tuple(banks)
@@ -265,9 +282,20 @@ def make_plan(counts, banks=("A", "B")):
     summing = [(name, units) for name, units in counts.capacitors() if group_of(name) == "S"]
     odd = sorted((name for name, units in summing if units % 2), key=lambda name: dict(summing)[name])
     pairs_s = sum(units // 2 for _, units in summing)
+    narrowest = max(pairs_s + len(odd), 2)
+
+    if counts.c3 % 2 or counts.cf % 2:
+        widest = max(narrowest, math.ceil(max(counts.c3, counts.cf) / 2)) + 2
+        problem = None
+        for columns in range(max(narrowest, math.ceil((counts.c3 + counts.cf) / 4)), widest + 1):
+            try:
+                return _plan_at(counts, banks, columns, 1, 1, summing, odd)
+            except UnevenError as error:
+                problem = error
+        raise CapError(str(problem))
 
     best = None
-    for columns in range(max(pairs_s + len(odd), 2), pairs_s + len(odd) + max(counts.c3, counts.cf) + 2):
+    for columns in range(narrowest, pairs_s + len(odd) + max(counts.c3, counts.cf) + 2):
         k3 = math.ceil(counts.c3 / (2 * columns))
         kf = math.ceil(counts.cf / (2 * columns))
         rows = 4 * (1 + k3 + kf)
@@ -275,6 +303,10 @@ def make_plan(counts, banks=("A", "B")):
         if best is None or score < best[0]:
             best = (score, columns, k3, kf)
     _, columns, k3, kf = best
+    return _plan_at(counts, banks, columns, k3, kf, summing, odd)
+
+
+def _plan_at(counts, banks, columns, k3, kf, summing, odd):
     rows = _layout_rows(k3, kf, banks)
     plan = Plan(counts=counts, banks=banks, columns=columns, rows=rows)
     count = len(rows)
@@ -313,6 +345,9 @@ def make_plan(counts, banks=("A", "B")):
     _fill(plan, second, _pairs(columns, low, high), summing, "C1 and C2")
     middle_row = (count - 1) / 2
     for bank in banks:
+        if counts.c3 % 2 or counts.cf % 2:
+            _fill_uneven(plan, bank)
+            continue
         for group, units in (("C3", counts.c3), ("CF", counts.cf)):
             pairs = []
             for low, high in row_pairs(bank, group):
@@ -335,7 +370,227 @@ def make_plan(counts, banks=("A", "B")):
         for i in range(-1, count + 1):
             if j in (-1, columns) or i in (-1, count):
                 plan.slots[(j, i)] = ("dummy", None)
+    for bank in banks:
+        joins, exits = _routes(plan, bank, {i: _runs(plan, bank, i) for i in _node_f_rows(plan, bank)})
+        plan.joins += joins
+        plan.exits += exits
     return plan
+
+
+# C3 and CF rows of one bank: runs of units, their joins and exits
+
+def _node_f_rows(plan, bank):
+    return [i for i, row in enumerate(plan.rows) if row.bank == bank and row.group != "S"]
+
+
+def _runs(plan, bank, i):
+    """(capacitor, first column, last column) of each run of one capacitor's units in row i."""
+    found = []
+    for j in range(plan.columns):
+        capacitor, owner = plan.slots.get((j, i), ("dummy", None))
+        if capacitor == "dummy" or owner != bank:
+            continue
+        if found and found[-1][0] == capacitor and found[-1][2] == j - 1:
+            found[-1] = (capacitor, found[-1][1], j)
+        else:
+            found.append((capacitor, j, j))
+    return found
+
+
+def _routes(plan, bank, runs):
+    """Exits of the runs of one bank's C3 and CF rows and the Metal5 joins that the other runs need.
+
+    A run leaves beside its row when no unit lies between it and the bank's side. A run that cannot is
+    joined to a run of the same capacitor in the row above or below with which it shares a column, and
+    failing that leaves through the ring when its row is the first or the last. A run left without a way
+    out is an error, and so are two neighbouring rows that share no column for node F's link.
+    """
+    joins, exits = [], []
+    side = plan.side(bank)
+    count = len(plan.rows)
+    rows = sorted(runs)
+    for i in rows:
+        if i + 1 in runs and runs[i] and runs[i + 1]:
+            if not any(max(a[1], b[1]) <= min(a[2], b[2]) for a in runs[i] for b in runs[i + 1]):
+                raise CapError(f"rows {i} and {i + 1} of bank {bank} have no column with a unit in both, "
+                               "so node F cannot join them; the rows are too short")
+    keys = [(i, k) for i in rows for k in range(len(runs[i]))]
+    reached, queue = set(), []
+
+    def spread():
+        while queue:
+            i, k = queue.pop(0)
+            for other in keys:
+                if other in reached or abs(other[0] - i) != 1:
+                    continue
+                column = _overlap(runs[i][k], runs[other[0]][other[1]], side)
+                if column is not None:
+                    joins.append((column, min(i, other[0])))
+                    reached.add(other)
+                    queue.append(other)
+
+    for i, k in keys:
+        capacitor, low, high = runs[i][k]
+        if (k == 0 and side < 0) or (k == len(runs[i]) - 1 and side > 0):
+            exits.append(Exit(low if side < 0 else high, i, "side"))
+            reached.add((i, k))
+            queue.append((i, k))
+    spread()
+    for i, k in keys:
+        if (i, k) in reached or i not in (0, count - 1):
+            continue
+        capacitor, low, high = runs[i][k]
+        exits.append(Exit(low if side < 0 else high, i, "ring"))
+        reached.add((i, k))
+        queue.append((i, k))
+        spread()
+    for i, k in keys:
+        if (i, k) not in reached:
+            capacitor, low, high = runs[i][k]
+            raise CapError(f"the {capacitor} units of bank {bank} in row {i}, columns {low} to {high}, have no way "
+                           "out: they neither reach the bank's side or the ring nor share a column with their own "
+                           "capacitor in the next row")
+    return joins, exits
+
+
+def _overlap(run, other, side):
+    """Column nearest the bank's side that two runs of one capacitor share, or None."""
+    if run[0] != other[0]:
+        return None
+    low, high = max(run[1], other[1]), min(run[2], other[2])
+    if low > high:
+        return None
+    return high if side > 0 else low
+
+
+# odd counts of C3 or CF
+
+UNEVEN_VECTORS = 60
+UNEVEN_RUNS = 3
+# largest first moment of C3 or CF in slots, that of a single unit two and a half rows and half a column out,
+# as the least bit's unit stands
+UNEVEN_MOMENT = math.hypot(0.5, 2.5)
+
+
+def _fill_uneven(plan, bank):
+    """C3 and CF units of one bank when either count is odd, so that they cannot all stand in point-symmetric pairs.
+
+    The units of the upper half stay in their own rows, one run each. In the lower half either capacitor
+    may also take slots in the other one's row, up to three runs in a row, so that units nearer to and
+    farther from the centre balance each capacitor's first moment. Of the splits over the four rows whose
+    vertical moments are smallest, the one that can be routed and has the least moment is drawn.
+    """
+    counts, columns = plan.counts, plan.columns
+    count = len(plan.rows)
+    centre = count // 2
+    home = {}
+    for i in _node_f_rows(plan, bank):
+        home[(plan.rows[i].group, i >= centre)] = i
+    if sorted(home) != sorted((group, upper) for group in ("C3", "CF") for upper in (False, True)):
+        raise CapError(f"bank {bank}: odd C3 or CF counts need one C3 and one CF row in each half")
+    u3, uf, l3, lf = home[("C3", True)], home[("CF", True)], home[("C3", False)], home[("CF", False)]
+    middle_x, middle_y = (columns - 1) / 2, (count - 1) / 2
+
+    def y(i):
+        return i - middle_y
+
+    # units of each capacitor in the two upper rows and in both lower rows, by vertical moment
+    vectors = []
+    for n3 in range(min(columns, counts.c3) + 1):
+        for nf in range(min(columns, counts.cf) + 1):
+            for a3 in range(min(columns, counts.c3 - n3) + 1):
+                for af in range(min(columns - a3, counts.cf - nf) + 1):
+                    b3, bf = counts.c3 - n3 - a3, counts.cf - nf - af
+                    if b3 + bf > columns:
+                        continue
+                    dy3 = n3 * y(u3) + a3 * y(l3) + b3 * y(lf)
+                    dyf = nf * y(uf) + af * y(l3) + bf * y(lf)
+                    vectors.append((max(abs(dy3), abs(dyf)), af + b3, (n3, nf, a3, af, b3, bf), (dy3, dyf)))
+    vectors.sort()
+
+    best = None
+    for least, guests, (n3, nf, a3, af, b3, bf), (dy3, dyf) in vectors[:UNEVEN_VECTORS]:
+        if best is not None and least > best[0][0]:
+            break
+        for lower3 in _row_patterns(a3, af, columns):
+            for lowerf in _row_patterns(b3, bf, columns):
+                dx3 = _sum_x(lower3, "C3", middle_x) + _sum_x(lowerf, "C3", middle_x)
+                dxf = _sum_x(lower3, "CF", middle_x) + _sum_x(lowerf, "CF", middle_x)
+                for start3 in _starts(n3, dx3, columns, middle_x):
+                    for startf in _starts(nf, dxf, columns, middle_x):
+                        x3 = dx3 + n3 * (start3 + (n3 - 1) / 2 - middle_x)
+                        xf = dxf + nf * (startf + (nf - 1) / 2 - middle_x)
+                        moment = round(max(math.hypot(x3, dy3), math.hypot(xf, dyf)), 6)
+                        if best is not None and (moment, guests) > best[0][:2]:
+                            continue
+                        runs = {l3: lower3, lf: lowerf, u3: [("C3", start3, start3 + n3 - 1)] if n3 else [],
+                                uf: [("CF", startf, startf + nf - 1)] if nf else []}
+                        try:
+                            joins, exits = _routes(plan, bank, runs)
+                        except CapError:
+                            continue
+                        key = (moment, guests, sum(e.kind == "ring" for e in exits), len(joins))
+                        if best is None or key < best[0]:
+                            best = (key, runs)
+    if best is None or best[0][0] > UNEVEN_MOMENT + 1e-6:
+        raise UnevenError(f"bank {bank}: no split of {counts.c3} C3 and {counts.cf} CF units over its rows can be "
+                          f"routed with first moments within {UNEVEN_MOMENT:.2f} slots")
+    for i, found in best[1].items():
+        for capacitor, low, high in found:
+            for j in range(low, high + 1):
+                plan.slots[(j, i)] = (capacitor, bank)
+        for j in range(columns):
+            plan.slots.setdefault((j, i), ("dummy", None))
+
+
+def _sum_x(runs, capacitor, middle):
+    return sum((low + high) / 2 * (high - low + 1) - middle * (high - low + 1)
+               for name, low, high in runs if name == capacitor)
+
+
+def _starts(units, moment, columns, middle):
+    """First columns of a run of units that bring a horizontal moment nearest to zero, best first."""
+    if not units:
+        return [0]
+    ideal = middle - (units - 1) / 2 - moment / units
+    found = sorted(range(columns - units + 1), key=lambda start: (abs(start - ideal), start))
+    return found[:2]
+
+
+def _row_patterns(c3, cf, columns):
+    """Runs of a row holding c3 and cf units: up to UNEVEN_RUNS runs, capacitors alternating, spares at both ends."""
+    spare = columns - c3 - cf
+    if spare < 0:
+        return []
+    found = []
+    for length in range(1, UNEVEN_RUNS + 1):
+        for first in ("C3", "CF"):
+            names = [first if k % 2 == 0 else ("CF" if first == "C3" else "C3") for k in range(length)]
+            wanted = {"C3": c3, "CF": cf}
+            if any(wanted[name] and name not in names for name in wanted):
+                continue
+            if any(not wanted[name] for name in names):
+                continue
+            splits = {name: _compositions(wanted[name], names.count(name)) for name in wanted if name in names}
+            for split3 in splits.get("C3", [()]):
+                for splitf in splits.get("CF", [()]):
+                    parts = {"C3": list(split3), "CF": list(splitf)}
+                    lengths = [parts[name].pop(0) for name in names]
+                    for left in range(spare + 1):
+                        runs, where = [], left
+                        for name, size in zip(names, lengths):
+                            runs.append((name, where, where + size - 1))
+                            where += size
+                        found.append(runs)
+    if not c3 and not cf:
+        found.append([])
+    return found
+
+
+def _compositions(total, parts):
+    if parts == 1:
+        return [(total,)] if total > 0 else []
+    return [(first,) + rest for first in range(1, total) for rest in _compositions(total - first, parts - 1)]
 
 
 def dummy_count(counts, banks=("A", "B")):
@@ -355,6 +610,7 @@ class CapRequest:
     cell: str = "bbg_adder"
     name: str = "array"
     nets: Nets = field(default_factory=Nets)
+    grid: float = 0.0
 
     @property
     def cell_name(self):
@@ -373,6 +629,8 @@ class CapRequest:
                 raise CapError(f"{key} {getattr(self, key)!r} must be positive and on the 10 nm grid")
         if not self.cell or not self.name:
             raise CapError("the array needs a cell and a name")
+        if not isinstance(self.grid, (int, float)) or isinstance(self.grid, bool) or not 0 <= self.grid < 10:
+            raise CapError(f"grid {self.grid!r} must be 0 or a pitch in um")
         return self
 
 
@@ -438,6 +696,7 @@ class _Drawing:
         if plate.width() < TOP_PAD or plate.height() < TOP_PAD:
             raise CapError(f"the TopMetal1 plate of a {request.w} x {request.l} unit is too small for a TopVia2")
         self.metal5 = metal5
+        self.grid = request.grid
         self.pitch_x = _up(max(metal5.width() + WIDE_SPACE, plate.width() + TM1_SPACE, mim.width() + MIM_SPACE))
         self.pitch_y = _up(max(metal5.height() + 2 * WIDE_SPACE + SHIELD, plate.height() + TM1_SPACE,
                                mim.height() + MIM_SPACE))
@@ -500,6 +759,9 @@ class _Drawing:
                 self.via(TOPVIA1, x, (unit.mim.top + above.mim.bottom) / 2)
         for lower, upper in self.plan.links:
             self.column_link(lower[0], lower[1])
+        for j, i in self.plan.joins:
+            x, _ = self.centre(j, i)
+            self.rect(METAL5, x - JOIN / 2, self.units[(j, i)].metal5.top, x + JOIN / 2, self.units[(j, i + 1)].metal5.bottom)
 
     def column_link(self, j, i):
         x, _ = self.centre(j, i)
@@ -507,13 +769,22 @@ class _Drawing:
         self.rect(TOPMETAL1, x - half, self.units[(j, i)].plate.top, x + half, self.units[(j, i + 1)].plate.bottom)
 
     def shields(self):
-        """A ground line between a row of C3 and a row whose bottom plates switch, joined to the ring."""
+        """A ground line between a row of C3 and a row whose bottom plates switch, joined to the ring.
+
+        Where a Metal5 join crosses the gap the line is cut, and only the pieces that reach the ring stay.
+        """
         left, right = self.units[(-1, 0)].metal5, self.units[(self.plan.columns, 0)].metal5
         for i in range(self.count - 1):
             groups = {self.plan.rows[i].group, self.plan.rows[i + 1].group}
             if "C3" in groups and len(groups) == 2:
                 y = (self.units[(0, i)].metal5.top + self.units[(0, i + 1)].metal5.bottom) / 2
-                self.rect(METAL5, left.right, y - SHIELD / 2, right.left, y + SHIELD / 2)
+                cuts = sorted(self.centre(j, i)[0] for j, row in self.plan.joins if row == i)
+                ends = [left.right, right.left]
+                if cuts:
+                    ends = [left.right, cuts[0] - JOIN / 2 - WIDE_SPACE, cuts[-1] + JOIN / 2 + WIDE_SPACE, right.left]
+                for x0, x1 in zip(ends[::2], ends[1::2]):
+                    if x1 > x0:
+                        self.rect(METAL5, x0, y - SHIELD / 2, x1, y + SHIELD / 2)
 
     def buses(self):
         """x of the Metal3 bus of each net beside the ring, the summing node set apart, node F outermost."""
@@ -524,12 +795,21 @@ class _Drawing:
             edge = left.left if side < 0 else right.right
             order = self.nets.of_bank(self.plan.counts, bank)
             *others, summing, node_f = order
+            pitch = self.grid * math.ceil((TRACK + METAL_SPACE) / self.grid - 1e-6) if self.grid else TRACK_PITCH
+            first = self.on_grid(edge + side * (BUS_GAP + TRACK / 2), side)
             for k, net in enumerate(others):
-                self.bus_x[net] = kit.snap(edge + side * (BUS_GAP + TRACK / 2 + k * TRACK_PITCH))
+                self.bus_x[net] = kit.snap(first + side * k * pitch)
             last = self.bus_x[others[-1]]
-            self.bus_x[summing] = kit.snap(last + side * (TRACK + SUMMING_GAP))
+            self.bus_x[summing] = self.on_grid(last + side * (TRACK + SUMMING_GAP), side)
             self.f_x[node_f] = kit.snap(self.bus_x[summing] + side * (TOP_PAD / 2 + TM2_SPACE + TM2_WIDTH / 2))
         self.reach = {net: [] for net in list(self.bus_x) + list(self.f_x)}
+
+    def on_grid(self, x, side):
+        """x moved outward onto the request's grid, if it has one."""
+        if not self.grid:
+            return kit.snap(x)
+        steps = x / self.grid
+        return kit.snap((math.ceil(steps - 1e-6) if side > 0 else math.floor(steps + 1e-6)) * self.grid)
 
     def to_bus(self, net, y, x_from, side):
         x = self.bus_x[net]
@@ -578,14 +858,17 @@ class _Drawing:
     def node_f(self):
         """C3 and CF rows: bottom plates leave on Metal4; each block of rows joined and strapped out once."""
         middle_row = (self.count - 1) / 2
-        for i, row in enumerate(self.plan.rows):
-            if row.group == "S":
-                continue
-            side = self.plan.side(row.bank)
-            net = self.nets.plates(row.group, row.bank)[1]
-            x, y = self.centre(self.first(i, side, net, "bottom"), i)
+        rings = {}
+        for place in self.plan.exits:
+            unit = self.units[(place.column, place.row)]
+            side = self.plan.side(unit.bank)
+            x, y = self.centre(place.column, place.row)
             self.via(VIA4, x, y)
-            self.to_bus(net, y, x - side * (CUT[VIA4] / 2 + 0.1), side)
+            if place.kind == "side":
+                self.to_bus(unit.bottom, y, x - side * (CUT[VIA4] / 2 + 0.1), side)
+            else:
+                rings.setdefault(place.row, []).append((place, unit, side))
+        self.ring_exits(rings)
         for bank in self.plan.banks:
             side = self.plan.side(bank)
             node_f = self.nets.node_f.format(bank=bank)
@@ -597,6 +880,25 @@ class _Drawing:
                 self.via(TOPVIA2, x, y)
                 self.strap(x, self.f_x[node_f], y)
                 self.reach[node_f].append(y)
+
+    def ring_exits(self, rings):
+        """Metal4 from the exit's Via4 into the ring row beyond, then along it to the bus.
+
+        The exit nearest the bank's side takes the line nearest the array, so that no line crosses another
+        exit's drop.
+        """
+        for row, found in rings.items():
+            outward = -1 if row == 0 else 1
+            ring = self.units[(0, row + outward)].metal5
+            edge = ring.top if outward < 0 else ring.bottom
+            found.sort(key=lambda item: -item[2] * item[0].column)
+            if len(found) > len(RING_LINES):
+                raise CapError(f"row {row} needs {len(found)} exits through the ring, {len(RING_LINES)} fit")
+            for (place, unit, side), inset in zip(found, RING_LINES):
+                x, y = self.centre(place.column, place.row)
+                line = kit.snap(edge + outward * inset)
+                self.rect(METAL4, x - TRACK / 2, min(y, line) - TRACK / 2, x + TRACK / 2, max(y, line) + TRACK / 2)
+                self.to_bus(unit.bottom, line, x, side)
 
     def terminals(self):
         """Buses down to terminals at the bottom edge; node F ends in a stack on the side edge."""
