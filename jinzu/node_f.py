@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jinzu.layout import capgrid, schematic
+from jinzu.layout import caps, schematic
 
 FAILED = "node F check failed"
 PASSED = "node F check passed"
@@ -160,10 +160,10 @@ def check(extracted_path, schematic_path, cell="bbg_adder", budget_pct=BUDGET_PC
     report = Report()
     try:
         _, _, capacitors = schematic.read_with_capacitors(schematic_path, cell)
-        request = capgrid.request_from_schematic(capacitors)
+        banks = caps.read_banks(capacitors).banks
         extracted = read_extracted(extracted_path, cell)
-        nodes = [measure(extracted, bank) for bank in request.banks]
-    except (schematic.SchematicError, capgrid.CapError, NetlistError) as problem:
+        nodes = [measure(extracted, bank) for bank in banks]
+    except (schematic.SchematicError, caps.CapError, NetlistError) as problem:
         report.lines_ += [f"FAIL node F: {problem}", f"{FAILED}: the input could not be judged"]
         return report
 

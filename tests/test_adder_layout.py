@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -7,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from jinzu.layout import bus, capgrid, channel, kit, logic, schematic
+from jinzu.layout import bus, caps, channel, kit, logic, schematic
 from jinzu.layout.route import RouteError
 from jinzu.layout.schematic import Device
 
@@ -51,11 +52,18 @@ def region(layout, top, spec):
 
 
 def gates_drawn(layout, top):
-    """(length, width) of every transistor: GatPoly over Activ."""
+    """(length, width) of every transistor finger: GatPoly over Activ."""
     poly = region(layout, top, kit.GATPOLY)
     activ = region(layout, top, kit.ACTIV)
     return sorted((round(g.bbox().width() * layout.dbu, 3), round(g.bbox().height() * layout.dbu, 3))
                   for g in (poly & activ).each())
+
+
+def fingers(devices):
+    """(length, width) of every finger of the schematic's transistors, which the PCell draws on its 5 nm grid,
+    and of the shorted nmos in each core row."""
+    return sorted([(kit.um(d.l), round(math.floor(kit.um(d.w) / d.ng / 0.005 + 1e-9) * 0.005, 3))
+                   for d in devices.values() for _ in range(d.ng)] + [(1.0, 1.0)] * 2)
 
 
 def mims_drawn(layout, top):
@@ -71,10 +79,14 @@ def more_units(text):
     """Two more C3 and CF units and one more C1 unit in each bank, as a sizer might ask for."""
     extra = []
     for b in "AB":
-        extra += [f"XC3{b}_{k} F{b} SUM{b} cap_cmim w=4.5u l=4.5u" for k in (32, 33)]
-        extra += [f"XCF{b}_{k} F{b} PF{b} cap_cmim w=4.5u l=4.5u" for k in (32, 33)]
-        extra += [f"XC1{b}_16 SUM{b} P1{b} cap_cmim w=4.5u l=4.5u"]
+        extra += [f"XC3{b}_{k} F{b} SUM{b} cap_cmim w=4.5u l=4.5u" for k in (40, 41)]
+        extra += [f"XCF{b}_{k} F{b} PF{b} cap_cmim w=4.5u l=4.5u" for k in (40, 41)]
+        extra += [f"XC1{b}_40 SUM{b} P1{b} cap_cmim w=4.5u l=4.5u"]
     return text.replace(".ends bbg_adder", "\n".join(extra) + "\n.ends bbg_adder")
+
+
+def dummies(capacitors):
+    return caps.make_plan(caps.read_banks(capacitors).request("bbg_adder").counts).dummies
 
 
 @pytest.fixture(autouse=True)
@@ -108,7 +120,7 @@ def pmos(name, drain, gate, source, body="VDD"):
 @pytest.mark.parametrize("devices, says", [
     ([pmos("XLONE", "Y", "A", "VDD")], "XLONE fit no gate cell"),
     ([nmos("XN", "Y", "A", "VSS", body="VLOW")], "body on VLOW"),
-    ([nmos("XN", "Y", "A", "VSS", ng=2)], "ng=2"),
+    ([nmos("XN", "Y", "A", "VSS", ng=2)], "XN: ng=2; only a transmission gate"),
 ])
 def test_a_transistor_that_fits_no_cell_stops(devices, says):
     with pytest.raises(logic.LogicError, match=says):
@@ -125,14 +137,30 @@ def test_series_devices_through_a_port_are_no_nand():
 
 # capacitor banks of the schematic
 
-def test_the_seed_gives_two_banks_of_the_planned_counts():
+def test_the_schematic_gives_two_banks_of_the_sized_counts():
     _, _, capacitors = seed()
-    request = capgrid.request_from_schematic(capacitors)
-    assert (request.model, request.w, request.l) == ("cap_cmim", "4.5u", "4.5u")
-    a, b = request.banks
-    assert (a.letter, a.summing, a.node_f, a.plate_f, a.c3, a.cf) == ("A", "SUMA", "FA", "PFA", 32, 32)
+    found = caps.read_banks(capacitors)
+    assert (found.model, found.w, found.l) == ("cap_cmim", "4.5u", "4.5u")
+    a, b = found.banks
+    assert (a.letter, a.summing, a.node_f, a.plate_f, a.c3, a.cf) == ("A", "SUMA", "FA", "PFA", 29, 35)
     assert a.plates == [("P2A0", 1), ("P2A1", 2), ("P2A2", 4), ("P2A3", 8), ("P1A", 16)]
     assert (b.summing, b.node_f, b.plate_f) == ("SUMB", "FB", "PFB")
+    request = found.request("bbg_adder", grid=0.51)
+    assert (request.counts.text(), request.banks, request.grid) == ("16:8+4+2+1:29:35", ("A", "B"), 0.51)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("XCFB_3 FB PFB cap_cmim w=4.5u l=4.5u\n", "", "the banks differ in their counts"),
+    ("XC1A_3 SUMA P1A", "XC1A_3 SUMA P1B", "do not share their nets"),
+])
+def test_banks_the_array_cannot_draw_are_refused(old, new, says):
+    text = SCHEMATIC.read_text()
+    assert old in text
+    path = Path("changed.spice")
+    path.write_text(text.replace(old, new, 1))
+    _, _, capacitors = schematic.read_with_capacitors(path, "bbg_adder")
+    with pytest.raises(caps.CapError, match=says):
+        caps.read_banks(capacitors).request("bbg_adder")
 
 
 # row placement
@@ -155,7 +183,7 @@ def test_spread_refuses_what_does_not_fit(widths, fixed):
         channel.spread(widths, [1] * len(widths), 0, 9, fixed)
 
 
-# the bus between the blocks and the capacitor grid
+# the bus between the blocks and the capacitor array
 
 def x(k):
     return (k + 0.5) * 0.51
@@ -195,17 +223,37 @@ def test_every_port_labelled_and_every_device_drawn(tmp_path):
     assert [cell.name for cell in layout.top_cells()] == ["bbg_adder"]
     ports, devices, capacitors = seed()
     assert sorted(labels(layout, top)) == sorted(ports)
-    assert gates_drawn(layout, top) == sorted((kit.um(d.l), kit.um(d.w)) for d in devices.values())
-    assert mims_drawn(layout, top) == {(4.5, 4.5): len(capacitors)}
+    assert gates_drawn(layout, top) == fingers(devices)
+    assert mims_drawn(layout, top) == {(4.5, 4.5): len(capacitors) + dummies(capacitors)}
     well = layout.cell("bbg_adder__well")
     assert not region(layout, well, kit.NBULAY).is_empty()
-    assert re.search(r"190 capacitor units in \d+ rows", out)
+    assert re.search(r"190 capacitor units in an array of 18 x 12 slots and 90 dummies", out)
+    assert "2 beside the array" in out
 
 
-def test_sizes_and_counts_come_from_the_schematic(tmp_path):
+def test_node_f_reset_switches_stand_beside_the_array(tmp_path):
+    code, out, gds = build(tmp_path)
+    assert code == 0, out
+    layout, top = read(gds)
+    array = next(inst for inst in top.each_inst() if inst.cell.name == "bbg_adder__caps_array").dbbox()
+    for letter, outside in (("a", lambda box: box.right <= array.left), ("b", lambda box: box.left >= array.right)):
+        side = next(inst for inst in top.each_inst() if inst.cell.name == f"bbg_adder__side_{letter}").dbbox()
+        assert outside(side) and array.bottom < side.bottom < side.top < array.top
+        assert min(abs(side.right - array.left), abs(side.left - array.right)) < 2.0
+    for inst in top.each_inst():
+        if inst.cell.name.startswith("bbg_adder__logic_") or inst.cell.name == "bbg_adder__well":
+            assert inst.dbbox().top < array.bottom
+
+
+@pytest.mark.parametrize("switch, fingers_drawn", [
+    ("XS1NA SUMA BKA X VSS sg13_lv_nmos w=6.8u l=0.13u ng=2", "XS1NA SUMA BKA X VSS sg13_lv_nmos w=7.6u l=0.13u ng=2"),
+    ("XS3PA FA BKA VREF VDD sg13_lv_pmos w=24.6u l=0.13u ng=8", "XS3PA FA BKA VREF VDD sg13_lv_pmos w=12u l=0.13u ng=4"),
+])
+def test_sizes_and_counts_come_from_the_schematic(tmp_path, switch, fingers_drawn):
     text = more_units(SCHEMATIC.read_text()).replace("w=4.5u l=4.5u", "w=5u l=5u")
-    text = text.replace("XS1NA SUMA BKA X VSS sg13_lv_nmos w=1u", "XS1NA SUMA BKA X VSS sg13_lv_nmos w=1.5u")
-    text = text.replace("XFPA PFA GPA VPW VLOW sg13_lv_nmos w=4u", "XFPA PFA GPA VPW VLOW sg13_lv_nmos w=6u")
+    assert switch in text
+    text = text.replace(switch, fingers_drawn)
+    text = text.replace("XFPA PFA GPA VPW VLOW sg13_lv_nmos w=2.5u", "XFPA PFA GPA VPW VLOW sg13_lv_nmos w=6u")
     code, out, gds = build(tmp_path, text)
     assert code == 0, out
     layout, top = read(gds)
@@ -213,10 +261,10 @@ def test_sizes_and_counts_come_from_the_schematic(tmp_path):
     path.write_text(text)
     ports, devices, capacitors = schematic.read_with_capacitors(path, "bbg_adder")
     assert len(capacitors) == 200
-    assert mims_drawn(layout, top) == {(5.0, 5.0): 200}
+    assert mims_drawn(layout, top) == {(5.0, 5.0): 200 + dummies(capacitors)}
     drawn = gates_drawn(layout, top)
-    assert drawn == sorted((kit.um(d.l), kit.um(d.w)) for d in devices.values())
-    assert (0.13, 1.5) in drawn and (0.13, 6.0) in drawn
+    assert drawn == fingers(devices)
+    assert (0.13, 6.0) in drawn
     assert sorted(labels(layout, top)) == sorted(ports)
 
 
@@ -227,6 +275,11 @@ def test_sizes_and_counts_come_from_the_schematic(tmp_path):
     ("XDDA GSA GNA VLOW VLOW", "XDDA GSA GNA VLOW VPW", "bodies on"),
     ("XFNB PFB GSB VSS VLOW", "XFNB PFB GSB VPW VLOW", "needs one switch to VSS"),
     ("XC1A_3 SUMA P1A cap_cmim w=4.5u l=4.5u", "XC1A_3 SUMA P1A cap_cmim w=4.5u", "has no l"),
+    ("XZ1A P1A G1A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1", "XZ1A P1A G1A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2",
+     "only a transmission gate draws more than one finger"),
+    ("XR1AP P1A G1A VREF VDD sg13_lv_pmos w=5.8u l=0.13u ng=2", "XR1AP P1A G1A VREF VDD sg13_lv_pmos w=0.8u l=0.13u ng=2",
+     "several fingers need"),
+    ("XCFB_3 FB PFB cap_cmim", "XCFB_3 FB PFA cap_cmim", "do not share their nets"),
 ])
 def test_bad_schematic_stops_the_generator(tmp_path, old, new, says):
     text = SCHEMATIC.read_text()

@@ -952,6 +952,110 @@ def place_caps(layout, request, labels=False):
 
 # capacitor units of a schematic
 
+INSTANCE = re.compile(r"XC(?P<kind>2|1|3|F)(?P<bank>[A-Z])(?P<bit>\d*)_(?P<index>\d+)$")
+
+
+@dataclass
+class Bank:
+    """One bank's capacitors: plates lists (net, units) of the C2 bits from the least and then C1."""
+
+    letter: str
+    summing: str
+    node_f: str
+    plate_f: str
+    plates: list
+    c3: int
+    cf: int
+
+    def counts(self):
+        *bits, (_, c1) = self.plates
+        return check_counts(Counts(c1, tuple(units for _, units in bits), self.c3, self.cf))
+
+
+@dataclass
+class SchematicArray:
+    model: str
+    w: str
+    l: str
+    banks: list
+
+    def request(self, cell, name="array", grid=0.0):
+        """The array that draws these banks, which must have the same counts and the nets of Nets()."""
+        counts = {bank.letter: bank.counts() for bank in self.banks}
+        if len(set(counts.values())) != 1:
+            raise CapError(f"the banks differ in their counts: "
+                           f"{', '.join(f'{letter} {found.text()}' for letter, found in counts.items())}")
+        nets = Nets()
+        for bank in self.banks:
+            found = bank.counts()
+            for capacitor, _ in found.capacitors():
+                wanted = nets.plates(capacitor, bank.letter)
+                drawn = {"C1": (bank.summing, bank.plates[-1][0]), "C3": (bank.node_f, bank.summing),
+                         "CF": (bank.node_f, bank.plate_f)}
+                drawn.update({f"C2.{bit}": (bank.summing, net) for bit, (net, _) in enumerate(bank.plates[:-1])})
+                if drawn[capacitor] != wanted:
+                    raise CapError(f"bank {bank.letter}: {capacitor} joins {' and '.join(drawn[capacitor])}; the array "
+                                   f"draws it on {' and '.join(wanted)}")
+        return CapRequest(counts=counts[self.banks[0].letter], unit=self.model, w=self.w, l=self.l,
+                          banks=tuple(bank.letter for bank in self.banks), cell=cell, name=name, grid=grid)
+
+
+def read_banks(capacitors):
+    """Banks of the adder from its capacitor instances, named XC2<bank><bit>_<n>, XC1<bank>_<n>,
+    XC3<bank>_<n> and XCF<bank>_<n>, with the nets each role must share."""
+    if not capacitors:
+        raise CapError("the schematic holds no capacitor")
+    groups = {}
+    units = set()
+    for cap in capacitors.values():
+        match = INSTANCE.match(cap.name)
+        if match is None:
+            raise CapError(f"{cap.name}: not a capacitor of a bank (XC2<bank><bit>_n, XC1, XC3 or XCF<bank>_n)")
+        kind, bank, bit = match["kind"], match["bank"], match["bit"]
+        if (kind == "2") != bool(bit):
+            raise CapError(f"{cap.name}: only C2 units carry a bit number")
+        groups.setdefault(bank, {}).setdefault((kind, int(bit) if bit else 0), []).append(cap)
+        units.add((cap.model, kit.um(cap.w), kit.um(cap.l)))
+    if len(units) != 1:
+        raise CapError(f"the capacitors are not all one unit: {sorted(units)}")
+    model, w, l = units.pop()
+
+    banks = []
+    for letter in sorted(groups):
+        found = groups[letter]
+        for kind in ("1", "3", "F"):
+            if (kind, 0) not in found:
+                raise CapError(f"bank {letter} has no C{kind} units")
+        bits = sorted(bit for kind, bit in found if kind == "2")
+        if not bits:
+            raise CapError(f"bank {letter} has no C2 units")
+        if bits != list(range(len(bits))):
+            raise CapError(f"bank {letter}: the C2 bits {bits} are not numbered from 0")
+
+        def nets(kind, bit=0):
+            pairs = {(c.plus, c.minus) for c in found[(kind, bit)]}
+            if len(pairs) != 1:
+                raise CapError(f"bank {letter}: the C{kind} units do not share their nets: {sorted(pairs)}")
+            return pairs.pop()
+
+        node_f, summing = nets("3")
+        node_f_cf, plate_f = nets("F")
+        if node_f_cf != node_f:
+            raise CapError(f"bank {letter}: CF's top plate {node_f_cf} is not C3's top plate {node_f}")
+        plates = []
+        for kind, bit in [("2", b) for b in bits] + [("1", 0)]:
+            top, bottom = nets(kind, bit)
+            if top != summing:
+                raise CapError(f"bank {letter}: C{kind}{bit if kind == '2' else ''}'s top plate {top} "
+                               f"is not the summing node {summing}")
+            plates.append((bottom, len(found[(kind, bit)])))
+        everything = [summing, node_f, plate_f] + [net for net, _ in plates]
+        if len(set(everything)) != len(everything):
+            raise CapError(f"bank {letter}: one net plays two roles among {everything}")
+        banks.append(Bank(letter, summing, node_f, plate_f, plates, len(found[("3", 0)]), len(found[("F", 0)])))
+    return SchematicArray(model, f"{w:g}u", f"{l:g}u", banks)
+
+
 def schematic_counts(path, cell, banks=("A", "B"), nets=Nets()):
     """Units of each capacitor of each bank and the dummies, counted from the cap_cmim instances of cell.
 

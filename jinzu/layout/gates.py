@@ -29,6 +29,9 @@ CUT_INSET = kit.CONT_SPACE / 2
 ACTIV_SPACE = 0.21
 STRIP_INSET = 0.15
 END_TRIM = 0.30
+# strips of a device with several fingers take two Via1 rows, this far from the Activ's ends to the cut's edge
+STRIP_VIA = 0.10
+FINGER_HEIGHT = 2 * (STRIP_VIA + kit.VIA_PAD) + 0.21
 
 
 class GateError(ValueError):
@@ -118,22 +121,23 @@ class Drawing:
     def net(self, port):
         return self.gate.nets[port]
 
-    def device(self, name):
+    def device(self, name, fingers=False):
         device = self.gate.devices.get(name)
         if device is None:
             raise GateError(f"{self.gate.kind} {self.gate.name}: no device {name}")
-        if device.ng != 1:
-            raise GateError(f"{self.gate.kind} {self.gate.name}: {name} has ng={device.ng}; gate cells draw one finger")
+        if device.ng != 1 and not fingers:
+            raise GateError(f"{self.gate.kind} {self.gate.name}: {name} has ng={device.ng}; only the transmission "
+                            "gate draws more than one finger")
         return device
 
-    def mos(self, name, left):
-        """Place a device with its left strip centred on x = left; returns its Activ, gate and strip centres."""
-        device = self.device(name)
-        pcell = kit.device_cell(self.layout, device.model, device.w, device.l)
+    def mos(self, name, left, fingers=False):
+        """Place a device with its left strip centred on x = left; returns its Activ, gates and strip centres."""
+        device = self.device(name, fingers)
+        pcell = kit.device_cell(self.layout, device.model, device.w, device.l, device.ng)
         activ = kit.activ_box(pcell)
         strips = sorted(b.center().x for b in kit.boxes(pcell, kit.METAL1))
-        gates = kit.boxes(pcell, kit.GATPOLY)
-        if len(gates) != 1 or len(strips) != 2:
+        gates = sorted(kit.boxes(pcell, kit.GATPOLY), key=lambda b: b.left)
+        if len(gates) != device.ng or len(strips) != device.ng + 1:
             raise GateError(f"{name}: the PCell drew {len(gates)} gates and {len(strips)} strips")
         if kit.MODELS[device.model] == "nmos":
             dy = self.frame.nmos_top - activ.top
@@ -141,7 +145,7 @@ class Drawing:
             dy = self.frame.pmos_bottom - activ.bottom
         trans = db.DTrans(kit.snap(left - strips[0]), kit.snap(dy))
         self.cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
-        return Mos(name, device, activ.transformed(trans), gates[0].transformed(trans),
+        return Mos(name, device, activ.transformed(trans), [g.transformed(trans) for g in gates],
                    [x + trans.disp.x for x in strips])
 
     def rails(self, columns, trim=(0.0, 0.0)):
@@ -177,13 +181,14 @@ class Drawing:
         kit.rect(self.cell, kit.METAL1, x - LINK_M1 / 2, min(y, rail), x + LINK_M1 / 2, max(y, rail))
 
     def gate_contact(self, mos, x, y, upward):
-        """Poly from the gate to a contact at (x, y) in the middle of the row, with a Metal1 pad on it."""
-        gate = mos.gate
-        if upward:
-            kit.rect(self.cell, kit.GATPOLY, gate.left, mos.activ.top, gate.right, y + POLY_STUB / 2)
-        else:
-            kit.rect(self.cell, kit.GATPOLY, gate.left, y - POLY_STUB / 2, gate.right, mos.activ.bottom)
-        kit.rect(self.cell, kit.GATPOLY, min(x, gate.left), y - POLY_STUB / 2, max(x, gate.right), y + POLY_STUB / 2)
+        """Poly from every gate finger to a bar with a contact at (x, y) in the middle of the row, with a Metal1 pad on it."""
+        for gate in mos.gates:
+            if upward:
+                kit.rect(self.cell, kit.GATPOLY, gate.left, mos.activ.top, gate.right, y + POLY_STUB / 2)
+            else:
+                kit.rect(self.cell, kit.GATPOLY, gate.left, y - POLY_STUB / 2, gate.right, mos.activ.bottom)
+        left, right = min(g.left for g in mos.gates), max(g.right for g in mos.gates)
+        kit.rect(self.cell, kit.GATPOLY, min(x, left), y - POLY_STUB / 2, max(x, right), y + POLY_STUB / 2)
         self.contact(x, y)
 
     def join_gates(self, nmos, pmos, x):
@@ -246,8 +251,12 @@ class Mos:
     name: str
     device: object
     activ: db.DBox
-    gate: db.DBox
+    gates: list
     strips: list
+
+    @property
+    def gate(self):
+        return self.gates[0]
 
 
 def _check_pair(drawing, nmos, pmos, gate_port, stacked=False):
@@ -367,33 +376,74 @@ def nand2(layout, name, gate, frame):
 
 def tg(layout, name, gate, frame):
     drawing = Drawing(layout, name, gate, frame)
-    n = drawing.mos("XMN", column(1))
-    p = drawing.mos("XMP", column(1))
-    _on_grid(gate, n.strips[1], 2)
-    _on_grid(gate, p.strips[1], 2)
+    n = drawing.mos("XMN", column(1), fingers=True)
+    p = drawing.mos("XMP", column(1), fingers=True)
     for mos in (n, p):
+        _on_grid(gate, mos.strips[-1], len(mos.strips))
         if {mos.device.drain, mos.device.source} != {"A", "Y"}:
             raise GateError(f"{gate.name}: {mos.name} does not pass A to Y")
     if n.device.gate != "EN" or p.device.gate != "ENB":
         raise GateError(f"{gate.name}: XMN must take EN and XMP ENB")
+    if len(n.gates) == len(p.gates) == 1:
+        # both sides over Metal2, each strip pair a column of its own
+        for port, index in (("A", 0), ("Y", 1)):
+            x = n.strips[index]
+            low = drawing.strip_via(n, x)
+            high = drawing.strip_via(p, x)
+            drawing.link_m2(x, low, x, high)
+            drawing.signal(port, x, frame.pin)
+    else:
+        _fingers(drawing, n, p)
+    last = max(len(n.strips), len(p.strips)) + 1
 
-    # both sides over Metal2, each strip pair a column of its own
-    for port, index in (("A", 0), ("Y", 1)):
-        x = n.strips[index]
-        low = drawing.strip_via(n, x)
-        high = drawing.strip_via(p, x)
-        drawing.link_m2(x, low, x, high)
-        drawing.signal(port, x, frame.pin)
-
-    # enables: nmos gate left, pmos gate right; a tied enable runs to its rail in Metal1
-    for port, mos, x, y, upward in (("EN", n, column(0), frame.low, True), ("ENB", p, column(3), frame.high, False)):
+    # enables: nmos gates left, pmos gates right; a tied enable runs to its rail in Metal1
+    for port, mos, x, y, upward in (("EN", n, column(0), frame.low, True), ("ENB", p, column(last), frame.high, False)):
         drawing.gate_contact(mos, x, y, upward)
         net = drawing.net(port)
         if net in RAILS:
             drawing.tie(x, y, net)
         else:
             drawing.pin(port, x, y)
-    return drawing.finish(4)
+    return drawing.finish(last + 1)
+
+
+def _fingers(drawing, n, p):
+    """Strips of a transmission gate with several fingers: even strips A, odd strips Y.
+
+    Each device joins its A strips in a Metal2 bar low in its Activ and its Y strips in one high in it.
+    Y passes from the nmos to the pmos in its first column, and A in its first column and in the last
+    column that holds an A strip, where the pmos A bar, cut for Y, ends. So A and Y run side by side
+    only across the middle of the row, which keeps the coupling between them small.
+    """
+    gate = drawing.gate
+    for mos in (n, p):
+        if mos.activ.height() < FINGER_HEIGHT:
+            raise GateError(f"{gate.name}: {mos.name} has fingers of {mos.activ.height():.2f} um; several fingers "
+                            f"need {FINGER_HEIGHT} um for two Via1 rows")
+    inset = STRIP_VIA + kit.VIA_PAD / 2
+    low_n, high_n = n.activ.bottom + inset, n.activ.top - inset
+    low_p, high_p = p.activ.bottom + inset, p.activ.top - inset
+    xs = [column(1 + k) for k in range(max(len(n.strips), len(p.strips)))]
+    last_a = len(xs) - 1 - (len(xs) - 1) % 2
+    for mos, low, high in ((n, low_n, high_n), (p, low_p, high_p)):
+        for k in range(len(mos.strips)):
+            _strip_via(drawing, xs[k], low if k % 2 == 0 else high)
+        last_y = len(mos.strips) - 1 - len(mos.strips) % 2
+        drawing.link_m2(xs[1], high, xs[last_y], high)
+    drawing.link_m2(xs[0], low_n, xs[last_a], low_n)
+    if last_a >= 2:
+        drawing.link_m2(xs[2], low_p, xs[last_a], low_p)
+        drawing.link_m2(xs[last_a], low_n, xs[last_a], low_p)
+    drawing.link_m2(xs[0], low_n, xs[0], low_p)
+    drawing.link_m2(xs[1], high_n, xs[1], high_p)
+    drawing.signal("A", xs[0], drawing.frame.pin)
+    drawing.signal("Y", xs[1], drawing.frame.pin)
+
+
+def _strip_via(drawing, x, y):
+    box(drawing.cell, kit.METAL1, x, y, kit.VIA_PAD, kit.VIA_PAD)
+    box(drawing.cell, kit.VIA1, x, y, kit.VIA_SIZE, kit.VIA_SIZE)
+    box(drawing.cell, kit.METAL2, x, y, kit.VIA_PAD, kit.VIA_PAD)
 
 
 def pulldown(layout, name, gate, frame):
@@ -443,6 +493,24 @@ def pstack(layout, name, gate, frame):
     return drawing.finish(5)
 
 
+def antenna(layout, name, gate, frame):
+    # an nmos with every terminal on VSS: gate area for the antenna ratio of a VSS net with much metal on it
+    drawing = Drawing(layout, name, gate, frame)
+    device = drawing.device("XMN")
+    if set(device.nets) != {"VSS"}:
+        raise GateError(f"{gate.name}: XMN must have every terminal on VSS")
+    n = drawing.mos("XMN", column(0))
+    for x in n.strips:
+        drawing.tie(x, n.activ.center().y, "VSS")
+    last = _next_column(n.strips[1] + PITCH)
+    y = frame.low
+    kit.rect(drawing.cell, kit.GATPOLY, n.gate.left, n.activ.top, n.gate.right, y + POLY_STUB / 2)
+    kit.rect(drawing.cell, kit.GATPOLY, n.gate.left, y - POLY_STUB / 2, column(last), y + POLY_STUB / 2)
+    drawing.contact(column(last), y)
+    drawing.tie(column(last), y, "VSS")
+    return drawing.finish(last + 1)
+
+
 def _next_column(x):
     """Index of the first column whose centre is at or right of x."""
     k = 0
@@ -457,7 +525,7 @@ def _on_grid(gate, x, k):
 
 
 DRAW = {"bbg_inv": inv, "bbg_nor2": nor2, "bbg_nand2": nand2, "bbg_tg": tg, "bbg_delay": delay, "bbg_delay_bank": delay,
-        "bbg_pulldown": pulldown, "bbg_pstack": pstack}
+        "bbg_pulldown": pulldown, "bbg_pstack": pstack, "bbg_antenna": antenna}
 
 
 class Library:

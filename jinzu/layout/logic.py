@@ -104,14 +104,13 @@ def find(devices, ports, outside=()):
     Series pairs come first (nand2, nor2), then inverters, transmission gates, stacks of two
     pmos from a port and single nmos pull-downs. The net between two series devices must be
     inner, joined to nothing else: no port and none of the nets in outside, which other
-    elements of the cell reach. A transistor that fits none stops the search with its name.
+    elements of the cell reach. A transistor that fits none stops the search with its name, and
+    so does one with several fingers outside a transmission gate.
     """
     for device in devices.values():
         supply = "VSS" if _kind(device) == "nmos" else "VDD"
         if device.body != supply:
             raise LogicError(f"{device.name}: body on {device.body}, a core gate needs {supply}")
-        if device.ng != 1:
-            raise LogicError(f"{device.name}: ng={device.ng}; gate cells draw one finger")
 
     pool = _Pool(devices, set(ports) | set(outside))
     gates = []
@@ -170,6 +169,10 @@ def find(devices, ports, outside=()):
 
     if pool.left:
         raise LogicError(f"{', '.join(sorted(pool.left))} fit no gate cell")
+    for gate in gates:
+        for name in gate.name.split("+"):
+            if devices[name].ng != 1 and gate.kind != "bbg_tg":
+                raise LogicError(f"{name}: ng={devices[name].ng}; only a transmission gate draws more than one finger")
     order = {name: index for index, name in enumerate(devices)}
     gates.sort(key=lambda g: min(order[n] for n in g.name.split("+")))
     return gates
