@@ -44,7 +44,7 @@ The check is covered by pytest cases that draw small layouts with the ``klayout`
 Capacitor array
 ---------------
 
-``jinzu place caps`` draws the capacitors of both adder banks as one array of ``cap_cmim`` units inside a ring of dummy units, and ``place_caps`` hands the same array to the adder's layout generator. The counts of one bank are given as C1:C2:C3:CF. C2 is either 2^n - 1 units, which are split into binary bits, or its bits written most significant first, as in ``16:8+4+2+1:32:32``. ``--w`` and ``--l`` set the unit, and ``--cell`` and ``--name`` name the cell drawn, ``<cell>__caps_<name>``, by default ``bbg_adder__caps_array``. Only two banks are drawn, and C3 and CF need even counts.
+``jinzu place caps`` draws the capacitors of both adder banks as one array of ``cap_cmim`` units inside a ring of dummy units, and ``place_caps`` hands the same array to the adder's layout generator. The counts of one bank are given as C1:C2:C3:CF. C2 is either 2^n - 1 units, which are split into binary bits, or its bits written most significant first, as in ``16:8+4+2+1:32:32``. ``--w`` and ``--l`` set the unit, and ``--cell`` and ``--name`` name the cell drawn, ``<cell>__caps_<name>``, by default ``bbg_adder__caps_array``. Only two banks are drawn.
 
 Rows
 ~~~~
@@ -55,10 +55,17 @@ The unit of C2's least bit has no partner. Bank A's unit sits next to the centre
 
 The order keeps node F away from other nets. Bank A's node F is one block of rows across the centre, bordered only by its own summing node. Bank B's node F borders its own summing node and the ring, and its two blocks are joined by a TopMetal2 bus beside the array. The banks meet only where their C1 and C2 rows touch, and neither summing node faces the other bank's node F. A Metal5 ground line, 0.3 um wide, runs in the gap between a C3 row and a row whose bottom plates switch, so that the summing node on C3's bottom plates does not couple to the plates of CF, C1 or C2. The pitch is the same over the whole array, 5.95 um by 6.50 um for 4.5 um units, set by the Metal5 plates 0.25 um apart and by the ground line.
 
+Odd C3 and CF counts
+~~~~~~~~~~~~~~~~~~~~
+
+A capacitor with an odd count cannot fill point-symmetric pairs alone. Its single unit could stand near the centre only in bank A's rows, since bank B's C3 and CF rows begin four and a half rows out, and a first moment that large fails the array check. With an odd C3 or CF count each bank has one C3 row and one CF row in each half, and the units of both capacitors are dealt over these four rows together. In the upper half each capacitor keeps its own row as one run. In the lower half either capacitor may also take slots in the other one's row, up to three runs in a row, so that units nearer to and farther from the centre balance its first moment from top to bottom, and the places of the runs balance it from side to side. The splits of the units over the four rows are ranked by their vertical moments, and of the first 60 the arrangement that can be routed (Routing) with the least first moment is drawn. The array is made as narrow as the C1 and C2 rows and both capacitors' units allow, and it is widened column by column while the first moment of C3 or CF would exceed that of a single unit two and a half rows and half a column out, as the least bit's unit stands.
+
+For 16:15:29:35 the array has 18 columns, two more than the C1 and C2 rows need. In bank A the odd C3 unit takes the slot next to the centre column that CF's odd count leaves in the lower CF row, and it is joined to the C3 row below. In bank B the lower C3 and CF rows each hold runs of both capacitors. The C3 and CF units of both banks then have their centroids 4.41 um from the common centroid, against 16.52 um for the least bit's single unit.
+
 Routing
 ~~~~~~~
 
-Neighbouring top plates on one net are joined by TopMetal1 links. Neighbouring bottom plates of C3 and of CF are joined by a Metal5 link along the lower edge of the plates, clear of the TopMetal1 link above. Under each C1 and C2 row a Metal4 track for each net collects the bottom plates through a Via4 under every unit. Each C3 and CF row leaves through one Via4 under its outermost unit and a Metal4 wire under the ring, so that no other net runs below a C3 or CF plate. The summing node of each C1 and C2 row and node F of each block leave over the ring on TopMetal2.
+Neighbouring top plates on one net are joined by TopMetal1 links. Neighbouring bottom plates of C3 and of CF are joined by a Metal5 link along the lower edge of the plates, clear of the TopMetal1 link above. Under each C1 and C2 row a Metal4 track for each net collects the bottom plates through a Via4 under every unit. A run of C3 or CF units with no unit between it and its bank's side leaves through one Via4 under its outermost unit and a Metal4 wire under the ring, so that no other net runs below a C3 or CF plate. With even counts every C3 and CF row is such a run. A run that cannot leave sideways is joined by a Metal5 strap, 1 um wide, to a run of its own capacitor in the next row of its bank where both have a unit in one column, and failing that, in the first or last row, it leaves through a Via4 and Metal4 straight into the ring row beyond, which carries it to the bus. There the exit nearest the bank's side takes the line nearest the array, so that no line crosses another exit's drop, and three lines fit. Where a Metal5 strap crosses a ground line, the line is cut, and only the pieces that reach the ring stay. A run that has none of these ways out stops the placer with its row and columns. The summing node of each C1 and C2 row and node F of each block leave over the ring on TopMetal2.
 
 Bank A's nets leave to the left and bank B's to the right. There each net has a vertical Metal3 bus that runs down to a terminal at the bottom edge. The summing node's bus is the outermost and keeps 3 um from the others. Node F stays on TopMetal2 and ends in a via stack with a Metal3 terminal on the side edge, at mid-height for bank B and at its strap for bank A. The dummies' plates are merged into bands, tied top to bottom through TopVia1s in the gaps, and joined by the ground lines. Ground has a Metal3 terminal at the middle of the bottom edge.
 
@@ -73,8 +80,10 @@ The adder's generator runs inside KLayout with the kit's PCells and calls ``jinz
 
    * - Name
      - Use
-   * - ``CapRequest(counts, unit, w, l, banks, cell, name, nets)``
-     - The array to draw. ``counts`` is a ``Counts`` of one bank, or text such as ``16:15:32:32``. ``nets`` holds the net names as templates, by default ``SUM{bank}``, ``F{bank}``, ``P1{bank}``, ``P2{bank}{bit}``, ``PF{bank}`` and ``VSS``, the names of the adder's schematic.
+   * - ``CapRequest(counts, unit, w, l, banks, cell, name, nets, grid)``
+     - The array to draw. ``counts`` is a ``Counts`` of one bank, or text such as ``16:15:32:32``. ``nets`` holds the net names as templates, by default ``SUM{bank}``, ``F{bank}``, ``P1{bank}``, ``P2{bank}{bit}``, ``PF{bank}`` and ``VSS``, the names of the adder's schematic. A ``grid`` in um, 0 by default, puts every terminal on the bottom edge at a multiple of it from the centroid, and the buses at the smallest multiple that keeps the Metal3 space.
+   * - ``read_banks(capacitors)``, ``.request(cell, name, grid)``
+     - The banks of a schematic from its ``cap_cmim`` instances, named ``XC2<bank><bit>_<n>``, ``XC1<bank>_<n>``, ``XC3<bank>_<n>`` and ``XCF<bank>_<n>``, with each role's nets, and the ``CapRequest`` that draws them. Banks with other counts or with nets other than those of ``nets`` are refused.
    * - ``place_caps(layout, request, labels=False)``
      - Draws the array in its own cell of ``layout`` with the common centroid at (0, 0) and returns a ``CapArray``.
    * - ``CapArray.cell``, ``.bbox``
@@ -123,50 +132,61 @@ A ``[[caps]]`` entry names the cell that holds the array, the array's name, its 
    * - ``under``
      - Below the Metal5 plate of every C3 and CF unit, each shape from GatPoly to Via4 is on the plate's own net, and there is no Activ, NWell or nBuLay. Nets are traced through a flat copy of the layout from GatPoly to TopMetal2.
 
-The entry of ``bbg_adder`` sets ``moment_max`` to 20 um, above the 16.5 um of the least bit's single unit in the array that ``jinzu place caps`` draws for 16:15:32:32 in 4.5 um units. An input that cannot be judged fails, as for the pairs, and so does a missing or unreadable schematic or a unit on nets of no capacitor.
+The entry of ``bbg_adder`` sets ``moment_max`` to 20 um, above the 16.5 um of the least bit's single unit in the array that ``jinzu place caps`` draws for 16:15:32:32 or 16:15:29:35 in 4.5 um units. An input that cannot be judged fails, as for the pairs, and so does a missing or unreadable schematic or a unit on nets of no capacitor.
 
 The check is covered by pytest cases on small arrays drawn with the ``klayout`` module, with a limit just past the moment, the larger of two displaced capacitors in either order, holes in the ring, foreign and own metal below a plate, and garbled entries, properties, layouts and schematics. Further cases draw arrays with the kit's PCells and pass them through the check.
 
 Results
 ~~~~~~~
 
-The sizes are those printed by ``jinzu place caps`` and the area figure of ``signoff run CONFIG --only drc,lvs`` on the scratch configuration above. The capacitances come from ``signoff extract CONFIG`` on the same configuration, which gives Magic's capacitances between nets without resistance. Cp_F is node F's capacitance to every net but its bank's summing node and CF plate. The coupling to those two adds to C3 and CF themselves. The budget is 0.5 % of C3 + CF, with a unit of 1.5 fF/um² of area plus 40 aF/um of perimeter. pex was not run, and nothing was simulated.
+The sizes are those printed by ``jinzu place caps`` and the area figure of ``signoff run CONFIG --only drc,lvs`` on the scratch configuration above. The capacitances come from ``signoff extract CONFIG`` on the same configuration, which gives Magic's capacitances between nets without resistance. Cp_F is node F's capacitance to every net but its bank's summing node and CF plate. The coupling to those two adds to C3 and CF themselves. The budget is 0.5 % of C3 + CF, with a unit of 1.5 fF/um² of area plus 40 aF/um of perimeter. pex was not run for the two 16:15:32:32 arrays, and nothing was simulated. The 16:15:29:35 array was drawn by the placer for odd counts and passed drc, lvs and pex on a scratch configuration of the same kind.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 31 23 23 23
 
    * - Figure
      - 16:15:32:32, 4.5 um units
      - 16:15:32:32, 3.5 um units
+     - 16:15:29:35, 4.5 um units
    * - slots, units and dummies
      - 18 x 14, 190 and 62
      - 18 x 14, 190 and 62
+     - 20 x 14, 190 and 90
    * - pitch
      - 5.95 um x 6.50 um
      - 4.95 um x 5.50 um
+     - 5.95 um x 6.50 um
    * - size and area
      - 130.75 um x 90.80 um, 11872 um²
      - 112.75 um x 76.80 um, 8659 um²
+     - 142.65 um x 90.80 um, 12953 um²
    * - C3 + CF and the Cp_F budget
      - 1990 fF, 9.95 fF
      - 1212 fF, 6.06 fF
+     - 1990 fF, 9.95 fF
    * - Cp_F of FA
      - 12.3 fF (0.62 %)
      - 10.1 fF (0.83 %)
+     - 14.9 fF (0.75 %)
    * - Cp_F of FB
      - 26.3 fF (1.32 %)
      - 21.4 fF (1.76 %)
+     - 28.6 fF (1.44 %)
    * - FA to SUMA and to PFA
      - 23.4 fF and 16.2 fF
      - 17.9 fF and 12.3 fF
+     - 20.4 fF and 17.5 fF
    * - SUMA to all nets and to ground
      - 149 fF and 82.5 fF
      - 120 fF and 68.1 fF
+     - 146 fF and 96.8 fF
 
 Node F exceeds its budget in both banks. FB has 15.4 fF to ground against 5.2 fF for FA, most of the difference to the ring row beside its outer CF rows, and about 4 fF more to the substrate from the bus that joins its two blocks. The banks' gains therefore differ by about 0.7 % at 4.5 um. Node F's coupling to its own summing node, larger than that to its CF plates because the C3 rows face the C1 and C2 rows, makes C3 about 0.7 % larger than CF. The summing node's parasitic adds to Cg in the noise gain.
 
-In the same run drc and lvs passed for 16:15:32:32, 16:15:30:30, 16:15:34:34, 16:15:32:28, 15:15:32:32, 16:7:32:32 and 4:3:4:4 at 4.5 um and for 16:15:32:32 at 3.5 um.
+At 16:15:29:35 the array is two columns wider, and spare slots stand beside node F's units in bank A's C3 rows. Cp_F is 2.6 fF larger than at 16:15:32:32 in bank A and 2.3 fF larger in bank B, and FA has 13.9 fF and FB 27.6 fF to VSS and the substrate together.
+
+In the same run drc and lvs passed for 16:15:32:32, 16:15:30:30, 16:15:34:34, 16:15:32:28, 15:15:32:32, 16:7:32:32 and 4:3:4:4 at 4.5 um and for 16:15:32:32 at 3.5 um. For odd counts they passed for 16:15:29:35, 16:15:29:32, 16:15:31:31 and 8:7:15:17 at 4.5 um.
 
 Clock generator layout
 ----------------------
@@ -271,12 +291,12 @@ The schematic reader, the track assignment with its constraints, the climbs, the
 Adder layout
 ------------
 
-``bbg_adder`` holds both banks of the adder. Its capacitor units form a grid on top. A bus of horizontal Metal3 tracks runs under the grid, and under the bus stand two core rows, one for each bank, with the isolated p-well between them under the middle of the grid. Every size, unit count and net is read from the schematic at each build, so a new schematic from the sizer with other sizes or counts and the same instance names needs no change to the generator. A schematic with other unit counts, 5 um units and wider switches was built and passed signoff's drc, lvs and pex (Results).
+``bbg_adder`` holds both banks of the adder. The capacitor array of ``jinzu place caps`` stands on top, and node F's reset switch of each bank, XS3A and XS3B, stands in a cell of its own beside the array, level with node F's terminal on the array's edge. A bus of horizontal Metal3 tracks runs under the array, and under the bus stand two core rows, one for each bank, with the isolated p-well between them under the array's centre. Every size, unit count and net is read from the schematic at each build, so a new schematic from the sizer with other sizes or counts and the same instance names needs no change to the generator. A schematic with other unit counts, 5 um units and other switches was built and passed signoff's drc, lvs and pex (Results).
 
 Core rows
 ~~~~~~~~~
 
-The schematic is flat, so the generator first splits its core transistors into gates that the gate cells of the clock generator can draw (Clock generator layout). Two transistors of one kind in series, joined by an inner net that nothing else touches, form a ``bbg_nand2`` or ``bbg_nor2`` with the two transistors of the other kind. An nmos from VSS and a pmos from VDD on one gate and one output form a ``bbg_inv``, and an nmos and a pmos across the same two nets form a ``bbg_tg``. Two gate cells were added for the adder.
+The schematic is flat, so the generator first splits its core transistors into gates that the gate cells of the clock generator can draw (Clock generator layout). Two transistors of one kind in series, joined by an inner net that nothing else touches, form a ``bbg_nand2`` or ``bbg_nor2`` with the two transistors of the other kind. An nmos from VSS and a pmos from VDD on one gate and one output form a ``bbg_inv``, and an nmos and a pmos across the same two nets form a ``bbg_tg``. Three gate cells were added for the adder.
 
 .. list-table::
    :header-rows: 1
@@ -291,10 +311,15 @@ The schematic is flat, so the generator first splits its core transistors into g
    * - ``bbg_pstack``
      - 5
      - Two pmos in series on shared diffusion from a port that is not a rail, each end reaching its pin over Metal2. The upper gate has its contact on the left column and the lower one on the right column, where a gate on a rail is tied to it in Metal1. It draws the stacked pull-up of GSA and GSB from VGH.
+   * - ``bbg_antenna``
+     - 5 at l = 1 um
+     - An nmos with gate, strips and body on VSS, which LVS drops as shorted. One stands in each core row, because VSS carries the array's dummy plates, and against the gates of XDLA and XDLB alone that metal failed the kit's antenna rule Ant.e by 0.8 %.
 
-A transistor that fits no cell, a core transistor with its body off the rails, or one with more than one finger stops the build with its name. Each gate belongs to the bank whose capacitor or well nets it reaches through inner nets, and a gate that reaches both banks stops the build.
+Only ``bbg_tg`` draws a transistor with several fingers, and its nmos and pmos may have different finger counts. The strips lie on the columns, even strips on A and odd strips on Y. Each device joins its A strips in a Metal2 bar low in its Activ and its Y strips in a bar high in it. Y passes from the nmos to the pmos in its first column, and A in its first column and in the last column that holds an A strip, where the pmos A bar, cut for Y, ends. A and Y thus run side by side only across the middle of the row. Every gate finger reaches one poly bar in the middle of the row, the nmos bar to the enable's contact on the left column and the pmos bar to the other enable's on the right column. Fingers need 0.99 um of Activ for the two Via1 rows, and a shorter one stops the build.
 
-The gates of a plate (its NAND2, inverter, transmission gate and pull-down) are placed as one group. A group's anchor is the mean place of the capacitor and well terminals its nets reach, or else of the groups it shares inner nets with. The groups are sorted by anchor and placed by the Abacus method for one row: overlapping neighbours are pushed together and each cluster sits where the sum of its groups' squared misses is least, the gaps being filled with rail cells. The reset switch of node F is held so that its node F pin stands in the same column as node F's terminal, and the other groups keep their order on whichever side has room. Each row is routed by the channel router of the clock generator. A net that leaves its row rises on Metal4 from its track at one of its pin columns, and a net with one pin in the row rises straight from that pin through a Via2 and a Via3.
+A transistor that fits no cell, a core transistor with its body off the rails, or one with several fingers outside a transmission gate stops the build with its name. Each gate belongs to the bank whose capacitor or well nets it reaches through inner nets, and a gate that reaches both banks stops the build.
+
+The gates of a plate (its NAND2, inverter, transmission gate and pull-down) are placed as one group. A group's anchor is the mean place of the terminals its nets reach on the array, the side cells and the well, or else of the groups it shares inner nets with. The groups are sorted by anchor and placed by the Abacus method for one row: overlapping neighbours are pushed together and each cluster sits where the sum of its groups' squared misses is least, the gaps being filled with rail cells. Each row is routed by the channel router of the clock generator. A net that leaves its row rises on Metal4 from its track at one of its pin columns, and a net with one pin in the row rises straight from that pin through a Via2 and a Via3.
 
 Isolated p-well
 ~~~~~~~~~~~~~~~
@@ -326,32 +351,20 @@ XFPA, XFNA and XDDA and the same devices of bank B stand in one row in one isola
 
 Signoff's LVS extracts the body of the six devices on the well's own tie, which carries VLOW. VPW, VLOW, GPA, GPB, GNA and GNB are labelled on their Metal2 levels inside the well. PFA, PFB, GSA, GSB, VSS and VDD leave it on Metal4.
 
-Capacitor grid
-~~~~~~~~~~~~~~
+Capacitor array
+~~~~~~~~~~~~~~~
 
-The capacitors are drawn as a plain grid of the schematic's ``cap_cmim`` units until the common-centroid array of ``jinzu place caps`` takes its place. The grid's function takes the layout and a request built from the schematic, and returns the array cell, its Metal4 terminals by net, each ending on the grid's bottom edge, and its extent, as the array of ``jinzu place caps`` will. The unit pitch is a whole number of 0.51 um columns across, so that every terminal stands on the column grid of the rows and the bus. Units of 4.5 um take 12 columns (6.12 um) across and 5.92 um up.
+The array is drawn by ``place_caps`` (Capacitor array) from ``read_banks`` of the schematic's capacitors, with the schematic's unit and counts, and with a grid of 0.51 um, so that every terminal on its bottom edge stands on a column of the rows and the bus. The array's origin lies on a column centre. Its dummy units are not in the schematic, and signoff's LVS drops them with both plates on VSS. Apart from the Via3s on its bottom terminals and node F's wires, which end on its side terminals, no shape of the adder lies within the array's outline, and the array check's ``under`` item passes on the array's own wiring.
 
-Each bank runs half of its C2 and C1 columns, then C3, CF and the other half, each block filled column by column from the bottom, so that node F's top plates face only the summing node's top plates across the grid. The second bank is the mirror image of the first. The number of rows is the one that gives the least area with the rows and the well below, 11 for the present counts.
+Node F and its reset switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 75
-
-   * - Plate
-     - Connection
-   * - C2 and C1 bottom plates
-     - One Metal4 line for each net in a column, under that column's own units, with two Via4 on every unit of the net. The line leaves at the bottom edge.
-   * - C3 and CF bottom plates
-     - One Metal5 sheet each, joining neighbouring plates, with a Metal5 tab under the bottom row to a Via4.
-   * - top plates
-     - TopMetal1 straps up every column and along the bottom row of each block. Each block drops to Metal4 from a bottom-row unit through a TopMetal1 tab, a TopVia1, a Metal5 pad and a Via4.
-
-No shape of another net lies under the C3 and CF sheets. A KLayout query of the built layout found only the sheets' own tabs and their Via4 there, below the bottom row.
+The array puts node F's terminal of bank A on its left edge, at the height of bank A's node F strap, and that of bank B on its right edge, at mid-height. XS3A stands in a row of its own, between rail cells, at the first column at least 1 um left of the array's edge, and XS3B as far right of it. Node F rises on Metal3 from XS3's pin over the cell and runs straight to the terminal, which sets the cell's height. The cell's other pins, VREF and the two enables, and a strap of each rail at the end away from the array run down on Metal3 to a Via3 1 um below the cell, where Metal4 stubs take them on to the bus.
 
 Bus
 ~~~
 
-The bus joins the grid's terminals, which come from above, with the rows' and the well's exits, which come from below. Each net gets one Metal3 track over its columns, at a pitch of 0.51 um, and the tracks are assigned by the left-edge method of the channel router. Where a column holds a stub from below and a stub from above of two nets, the lower net takes the lower track, and two stubs of different nets from one side in one column stop the build. A net all of whose stubs stand in one column, from both sides, gets one straight Metal4 wire and no track. Node F of both banks is such a net, because its reset switch stands under its terminal. VSS and VDD reach the bus from the inner end of each row and from the well, and VREF, VBIAS, X, VGH and both rails are labelled on their tracks.
+The bus joins the terminals that come from above, those of the array's bottom edge and the side cells' stubs, with the rows' and the well's exits, which come from below. At each of the array's terminals a Via3 takes the net to a Metal4 stub. Each net gets one Metal3 track over its columns, at a pitch of 0.51 um, and the tracks are assigned by the left-edge method of the channel router. Where a column holds a stub from below and a stub from above of two nets, the lower net takes the lower track, and two stubs of different nets from one side in one column stop the build. A net all of whose stubs stand in one column, from both sides, gets one straight Metal4 wire and no track. VSS and VDD reach the bus from the inner end of each row, from the well and from the side cells, and VREF, VBIAS, X, VGH and both rails are labelled on their tracks.
 
 Node F check
 ~~~~~~~~~~~~
@@ -360,14 +373,14 @@ Node F check
 
 One line is printed for each bank with Cp_F, its share, the five largest parts and the wiring to the summing node and to CF's plate. The last line starts with ``node F check passed`` or ``node F check failed`` and names the bank with the largest share. The exit status is 1 on any failure. A missing or unreadable netlist or schematic, a subcircuit or ``.ends`` that is missing, a value that is no finite number or is negative, a capacitor line without two nets and a value, a unit without w or l, a bank with no C3 or CF units, and capacitor names or nets that do not form the banks all fail with their own line. ``--extracted FILE`` and ``--adder FILE`` replace the defaults.
 
-The device capacitance of the open reset switch is in the transistor models, not in the extracted wiring, so the check leaves it out. A deck with XS3A's two devices at their extracted sizes, off as in amplification, gave 2.33 fF at 0.2 V, 2.35 fF at 0.4 V and 2.38 fF at 0.6 V on node F (ngspice ``ac`` at 1 MHz, tt, 27 C). With it, Cp_F of bank A is 0.566 % of C3 + CF, over the budget, and the row ``jinzu:budget:node_f_switch`` of the open items waits for ``jinzu size adder``.
+The device capacitance of the open reset switch is in the transistor models, not in the extracted wiring, so the check leaves it out. ``jinzu size adder`` puts XS3's junctions and overlap at up to 1.8 % of C3 + CF (Adder sizing, run A1), so with the wiring below node F's whole parasitic reaches about 2.9 % in bank A and 3.6 % in bank B. The rows ``jinzu:budget:node_f`` and ``jinzu:size_adder:cp_f`` of the open items hold both parts. The node F check has no open-items row of its own, so it fails in ``make check``, and with it ``make test``.
 
-The planted fault ``node_f_detour`` stops the generator from holding the reset switch under node F's terminal, so node F of both banks detours over a bus track. Its Cp_F then reached 0.530 % in bank A and 0.556 % in bank B, and the check failed. The check is covered by pytest cases on small made-up netlists, with a case on each side of the budget, the worse bank in both orders, and each kind of garbled input.
+The planted fault ``node_f_detour`` stands XS3 of both banks 40 um from the array instead of 1 um, so node F runs 40 um further on Metal3. The check fails without the fault as well, so signoff's ``faults`` item cannot show it and stands in the open items as ``bbg:faults:node_f_detour``. The check is covered by pytest cases on small made-up netlists, with a case on each side of the budget, the worse bank in both orders, and each kind of garbled input.
 
 Results
 ~~~~~~~
 
-The figures come from ``make layouts``, then ``signoff run signoff/bbg.toml --only drc,lvs,pex`` and ``jinzu check bbg`` after ``signoff extract signoff/bbg.toml bbg_adder``.
+The runs that made the figures are listed at the end of the section.
 
 .. list-table::
    :header-rows: 1
@@ -375,35 +388,62 @@ The figures come from ``make layouts``, then ``signoff run signoff/bbg.toml --on
 
    * - Figure
      - ``bbg_adder``
-   * - capacitor units and grid
-     - 190 units of 4.5 um by 4.5 um in 11 rows of 18 columns, 110.16 um by 66.19 um with the pads
+   * - capacitor array
+     - 190 units of 4.5 um by 4.5 um and 90 dummies in 20 x 14 slots, 142.60 um by 90.80 um (L1)
+   * - node F's reset switches
+     - one cell of 7.65 um by 10.42 um on each side, 1.38 um from the array (L1)
    * - core rows
-     - two rows of 85 columns, 26 gates each, with 6 and 5 tracks
+     - two rows of 134 and 135 columns, each with 25 gates and a shorted nmos and with 6 tracks (L1)
    * - isolated p-well
-     - 6 devices, 14.66 um by 12.50 um to the outer edge of the NWell ring
+     - 6 devices, 14.66 um by 11.00 um to the outer edge of the NWell ring (L1)
    * - bus
-     - 10 tracks
+     - 11 tracks (L1)
    * - size
-     - 110.16 um by 84.79 um
+     - 160.65 um by 109.17 um (L1)
    * - area, ``bbg_adder.area_um2``
-     - 9340.5 um²
+     - 17538 um² (L2)
    * - wiring capacitance, ``bbg_adder.wiring_fF``
-     - 752.7 fF
+     - 1765.1 fF (L2)
    * - drc, lvs and pex
-     - passed
+     - passed for all four cells (L2)
    * - Cp_F of bank A and bank B
-     - 8.92 fF and 8.63 fF, 0.448 % and 0.434 % of C3 + CF (1990.08 fF each)
-   * - largest parts of Cp_F in bank A
-     - VSS 5.84 fF, VREF 1.14 fF, P1A 0.67 fF, X 0.48 fF, BKA 0.36 fF
+     - 22.09 fF and 35.60 fF, 1.110 % and 1.789 % of C3 + CF (1990.08 fF each), against 0.5 % (L3)
+   * - largest parts of Cp_F
+     - VSS 14.50 fF, VREF 5.59 fF and VDD 0.52 fF in bank A, VSS 28.03 fF, VREF 5.61 fF and P1B 0.49 fF in bank B (L3)
    * - node F's wiring to the summing node and to CF's plate
-     - 24.83 fF and 18.68 fF in bank A, 25.03 fF and 18.68 fF in bank B
-   * - antenna check of ``jinzu check bbg``
-     - 0 violations
+     - 20.40 fF and 17.54 fF in bank A, 23.92 fF and 16.51 fF in bank B (L3)
+   * - placement check
+     - passed, largest moment 16.52 um for C2.0 of bank B, 4.41 um for C3 and CF (L3)
+   * - antenna check
+     - 0 violations (L3)
+   * - with the fault ``node_f_detour``
+     - Cp_F of 24.70 fF and 38.12 fF, 1.241 % and 1.915 % (L4)
 
-The 5.84 fF to VSS comes from the grid, not the routing. Magic counts the fringe from the outer edge of the TopMetal1 plates of node F's block to the substrate nearly in full, although the Metal5 sheet reaches 0.96 um further out. A grid of 4 by 4 units alone, extracted with Magic, gave 3.33 fF from its top plates to the substrate, about 55 aF for each um of the block's outer edge. Carrying the sheets 1.5 um past the top row and shielding the gap between the C3 and CF sheets from below with the summing node on Metal4 saved only 0.28 fF, so neither was kept.
+The capacitor array alone gives 14.93 fF of Cp_F on FA and 28.60 fF on FB (Capacitor array, Results). XS3's cell and node F's wire add about 7 fF in each bank, 5.6 fF of it to VREF. An earlier wiring of the transmission gate, with a Metal2 column from each nmos strip to its pmos strip, gave 7.60 fF between FA and VREF in XS3A's cell extracted alone (L7), and the present wiring gives 5.59 fF in the whole adder (L3). The sizer's gain allows 0.25 % of C3 + CF for node F's wiring. With the measured 1.110 % and 1.789 % in its place, ``jinzu size adder`` puts the Monte Carlo error row at 32.35 mV and 35.25 mV at tt and code -16, against 30 mV, and the other rows still hold (L6).
 
-The grid's wiring between top and bottom plates does not grow with the units alike, which the common-centroid array will have to weigh. A lone unit, extracted with Magic, gave 0.25 fF between its plates besides the MIM. In the grid, node F's wiring to the summing node and to CF's plate is 0.78 fF and 0.58 fF for each unit, and the summing node's wiring to the plates is 0.46 fF for the unit of bit 0, 0.51, 0.76 and 0.91 fF for each unit of bits 1 to 3, and 1.35 fF for each C1 unit (bank A). With the kit's typical unit of 31.10 fF, this alone makes the step from code -1 to code 0 1.28 times the mean C2 unit, a DNL of +0.28 LSB. The difference was not traced to single shapes by a run. The TopMetal1 straps over the plates and the Metal4 lines under the C2 and C1 columns are what a lone unit lacks.
+The width is the array's and the two side cells'. The array takes 12948 um², where the plain grid of the earlier layout took 110.16 um by 66.19 um, 7292 um², and the side cells with their gaps add 18.05 um to the width.
 
-A schematic with two more C3 and CF units and one more C1 unit in each bank, units of 5 um by 5 um, XS1NA at 1.5 um, XFPA at 6 um and XR2B3P at 3 um was built and passed drc, lvs and pex under a scratch configuration that listed ``bbg_adder`` alone. It gave 200 units in 12 rows, 128.52 um by 101.57 um, and Cp_F of 0.386 % and 0.349 %. It was not run through the antenna check.
+A schematic with two more C3 and CF units and one more C1 unit in each bank, units of 5 um by 5 um, XS1NA at 7.6 um, XS3PA at 12 um in 4 fingers (fewer than XS3NA's 6) and XFPA at 6 um was built and passed drc, lvs and pex under a scratch configuration that listed ``bbg_adder`` alone (L5). It gave 200 units in an array of 19 by 12 slots and 181.05 um by 119.20 um. It was not run through the antenna or node F check.
 
-Pytest cases cover the splitting into gates, the banks read from the capacitor names, the row placement with a held group, the bus's track order, straight nets and refusals, and builds in KLayout of the schematic, of one with other counts and sizes, and of six bad schematics that must stop the build.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - What was run
+   * - L1
+     - ``make layouts``
+   * - L2
+     - ``signoff run signoff/bbg.toml --only drc,lvs,pex`` after L1
+   * - L3
+     - ``signoff extract signoff/bbg.toml bbg_adder``, then ``python3 -m jinzu check bbg`` (placement, antenna, node F and prediction), after L2
+   * - L4
+     - the patch ``node_f_detour`` applied in a copy of the sources, ``klayout -zz -r layout/bbg_adder.py``, ``signoff extract signoff/bbg.toml bbg_adder`` and ``python3 -m jinzu check bbg --only node_f`` in that copy
+   * - L5
+     - ``klayout -zz -r layout/bbg_adder.py`` with ``-rd netlist=`` on the changed schematic, then ``signoff run CONFIG --only drc,lvs,pex`` on a scratch configuration with that layout and schematic
+   * - L6
+     - ``python3 -m jinzu size adder --check`` on copies of ``specs/bbg.toml`` with ``cp_f_wiring`` at 0.0111 and 0.0179
+   * - L7
+     - XS3A's cell of the earlier wiring copied alone into a layout with its pins labelled, then ``signoff run CONFIG --only lvs`` and ``signoff extract CONFIG`` on a scratch configuration with XS3NA and XS3PA as its schematic
+
+Pytest cases cover the splitting into gates, the refusal of fingers outside a transmission gate and of too short ones, the banks read from the capacitor names and the arrays they cannot draw, the bus's track order, straight nets and refusals, and builds in KLayout of the schematic, of two with other counts, units and switches, one with fewer pmos than nmos fingers, and of nine bad schematics that must stop the build. A build test also checks that the side cells stand beside the array, between its bottom and top, and that the rows and the well stay under it.

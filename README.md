@@ -28,7 +28,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 | Command | State |
 |---|---|
 | `jinzu place pair --pattern ABBA --dummies 2 --guard` | built |
-| `jinzu place caps 16:15:32:32 --w 4.5u --l 4.5u --banks 2` | built: the common-centroid unit array of both adder banks with its dummy ring and routing, and its Python interface for the adder's layout |
+| `jinzu place caps 16:15:29:35 --w 4.5u --l 4.5u --banks 2` | built: the common-centroid unit array of both adder banks, with odd C3 and CF counts too, its dummy ring and routing, and its Python interface for the adder's layout |
 | `jinzu check bbg` | built: the placement check of matched pairs and capacitor arrays, the antenna check and the prediction score of gm; the score of sigma(Vos) is made by `jinzu mismatch amp`; the device voltage check is not built |
 | `jinzu lut DEVICE --L A:B --corners LIST` | built: ngspice sweeps of one transistor stored as tables, and the lookup `jinzu.lut` |
 | `jinzu size amp --spec specs/bbg.toml` | built: sizes the pair, load, sink path, output stage and bias of the amplifier from the tables and writes them into the schematics |
