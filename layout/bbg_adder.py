@@ -164,7 +164,7 @@ def side_cell(index):
 
 sides = [side_cell(index) for index in range(len(banks))]
 
-# columns from the left: bank A's side cell, the array, bank B's side cell
+# bank A's side cell, the array and bank B's side cell from left to right
 gap = math.ceil(WELL_GAP / PITCH)
 array_x = column(math.ceil((sides[0][1] * PITCH + SIDE_GAP - box.left) / PITCH))
 side_b = math.ceil((array_x + box.right + SIDE_GAP) / PITCH)

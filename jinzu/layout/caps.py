@@ -41,8 +41,8 @@ STACK = [METAL3, VIA3, METAL4, VIA4, METAL5, TOPVIA1, TOPMETAL1, TOPVIA2, TOPMET
 TERMINAL = 0.60
 METAL_SPACE = 0.21
 JOIN = 1.00
-# lines of ring exits under the ring row, inset from the edge that faces the array; the bottom ring row
-# keeps its middle clear for the ground stack
+# Ring exits run on these lines under the ring row, inset from its edge that faces the array. They keep
+# out of the row's middle, where the bottom ring row holds the ground stack.
 RING_LINES = (0.60, 1.20, 1.80)
 
 NAMES = ["C1"] + [f"C2.{bit}" for bit in range(16)] + ["C3", "CF"]
@@ -467,8 +467,8 @@ def _overlap(run, other, side):
 
 UNEVEN_VECTORS = 60
 UNEVEN_RUNS = 3
-# largest first moment of C3 or CF in slots, that of a single unit two and a half rows and half a column out,
-# as the least bit's unit stands
+# largest first moment of C3 or CF in slots, that of the least bit's single unit two and a half rows and half a
+# column out
 UNEVEN_MOMENT = math.hypot(0.5, 2.5)
 
 

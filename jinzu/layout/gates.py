@@ -494,7 +494,7 @@ def pstack(layout, name, gate, frame):
 
 
 def antenna(layout, name, gate, frame):
-    # an nmos with every terminal on VSS: gate area for the antenna ratio of a VSS net with much metal on it
+    # an nmos with every terminal on VSS adds gate area to a VSS net that carries much metal
     drawing = Drawing(layout, name, gate, frame)
     device = drawing.device("XMN")
     if set(device.nets) != {"VSS"}:
