@@ -373,7 +373,7 @@ Node F check
 
 One line is printed for each bank with Cp_F, its share, the five largest parts and the wiring to the summing node and to CF's plate. The last line starts with ``node F check passed`` or ``node F check failed`` and names the bank with the largest share. The exit status is 1 on any failure. A missing or unreadable netlist or schematic, a subcircuit or ``.ends`` that is missing, a value that is no finite number or is negative, a capacitor line without two nets and a value, a unit without w or l, a bank with no C3 or CF units, and capacitor names or nets that do not form the banks all fail with their own line. ``--extracted FILE`` and ``--adder FILE`` replace the defaults.
 
-The device capacitance of the open reset switch is in the transistor models, not in the extracted wiring, so the check leaves it out. ``jinzu size adder`` puts XS3's junctions and overlap at up to 1.8 % of C3 + CF (Adder sizing, run A1), so with the wiring below node F's whole parasitic reaches about 2.9 % in bank A and 3.6 % in bank B. The rows ``jinzu:budget:node_f`` and ``jinzu:size_adder:cp_f`` of the open items hold both parts. The node F check has no open-items row of its own, so it fails in ``make check``, and with it ``make test``.
+The device capacitance of the open reset switch is in the transistor models, not in the extracted wiring, so the check leaves it out. ``jinzu size adder`` puts XS3's junctions and overlap at up to 1.8 % of C3 + CF (Adder sizing, run A1), so with the wiring below node F's whole parasitic reaches about 2.9 % in bank A and 3.6 % in bank B. The rows ``jinzu:node_f:FA``, ``jinzu:node_f:FB`` and ``jinzu:size_adder:cp_f`` of the open items hold both parts. A bank over the budget passes the node F check only while it is listed as ``jinzu:node_f:NET``, and a listed bank within the budget fails it, so the check stays in ``make check`` and shows the misses as listed.
 
 The planted fault ``node_f_detour`` stands XS3 of both banks 40 um from the array instead of 1 um, so node F runs 40 um further on Metal3. The check fails without the fault as well, so signoff's ``faults`` item cannot show it and stands in the open items as ``bbg:faults:node_f_detour``. The check is covered by pytest cases on small made-up netlists, with a case on each side of the budget, the worse bank in both orders, and each kind of garbled input.
 

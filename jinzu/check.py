@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from jinzu import antenna, node_f, placement, score
+from jinzu import antenna, node_f, pending, placement, score
 
 CHECKS = ("placement", "antenna", "node_f", "prediction")
 
@@ -51,7 +51,12 @@ def run(args):
             print(line, flush=True)
         passed = passed and report.passed
     if args.only in (None, "node_f"):
-        report = node_f.check(args.extracted, args.adder)
+        try:
+            listed = set(pending.read(args.pending))
+        except pending.PendingError as problem:
+            print(f"FAIL node F: {problem}", flush=True)
+            listed, passed = set(), False
+        report = node_f.check(args.extracted, args.adder, listed=listed)
         for line in report.lines():
             print(line, flush=True)
         passed = passed and report.passed

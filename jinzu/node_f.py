@@ -155,8 +155,12 @@ def femto(farad):
     return f"{farad * 1e15:.2f} fF"
 
 
-def check(extracted_path, schematic_path, cell="bbg_adder", budget_pct=BUDGET_PCT):
-    """Judge Cp_F of every bank of cell against budget_pct of its C3 + CF."""
+ROW_PREFIX = "jinzu:node_f:"
+
+
+def check(extracted_path, schematic_path, cell="bbg_adder", budget_pct=BUDGET_PCT, listed=()):
+    """Judge Cp_F of every bank of cell against budget_pct of its C3 + CF; a bank over it passes only when
+    listed as jinzu:node_f:NET in the open items, and a listed bank within it fails."""
     report = Report()
     try:
         _, _, capacitors = schematic.read_with_capacitors(schematic_path, cell)
@@ -167,16 +171,32 @@ def check(extracted_path, schematic_path, cell="bbg_adder", budget_pct=BUDGET_PC
         report.lines_ += [f"FAIL node F: {problem}", f"{FAILED}: the input could not be judged"]
         return report
 
+    rows = {key[len(ROW_PREFIX):] for key in listed if key.startswith(ROW_PREFIX)}
     report.nodes = nodes
+    verdicts = []
     for node in nodes:
-        ok = node.percent <= budget_pct
+        within = node.percent <= budget_pct
+        if within and node.net in rows:
+            word, ok = "FAIL", False
+            tail = f"; within budget, but the open item {ROW_PREFIX}{node.net} is left"
+        elif within:
+            word, ok, tail = "PASS", True, ""
+        elif node.net in rows:
+            word, ok, tail = "LISTED", True, f"; over budget, listed as {ROW_PREFIX}{node.net}"
+        else:
+            word, ok, tail = "FAIL", False, ""
+        verdicts.append(ok)
         others = ", ".join(f"{net} {femto(farad)}" for net, farad in node.largest) or "none"
         report.lines_.append(
-            f"{'PASS' if ok else 'FAIL'} node F of bank {node.bank} ({node.net}): Cp_F {femto(node.parasitic)} is "
+            f"{word} node F of bank {node.bank} ({node.net}): Cp_F {femto(node.parasitic)} is "
             f"{node.percent:.3f} % of C3 + CF = {femto(node.design)}, budget {budget_pct:g} %; "
-            f"largest {others}; wiring to the summing node {femto(node.to_summing)}, to CF's plate {femto(node.to_plate)}")
+            f"largest {others}; wiring to the summing node {femto(node.to_summing)}, to CF's plate "
+            f"{femto(node.to_plate)}{tail}")
+    for net in sorted(rows - {node.net for node in nodes}):
+        report.lines_.append(f"FAIL node F: the open item {ROW_PREFIX}{net} names no node F of {cell}")
+        verdicts.append(False)
     worst = max(nodes, key=lambda n: (n.percent, n.bank))
-    report.passed = all(n.percent <= budget_pct for n in nodes)
+    report.passed = all(verdicts)
     word = PASSED if report.passed else FAILED
     report.lines_.append(f"{word}: largest Cp_F {worst.percent:.3f} % of C3 + CF in bank {worst.bank}")
     return report

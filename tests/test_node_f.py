@@ -144,3 +144,29 @@ def test_a_garbled_schematic_fails(tmp_path, schematic, says):
     report = run(tmp_path, [], schematic_text=schematic)
     assert not report.passed
     assert says in report.lines()[0]
+
+
+# a bank over its budget and its open item
+
+def test_a_listed_bank_over_budget_passes(tmp_path):
+    report = run(tmp_path, [("fa", "VSS", limit() * 2), ("fb", "VSS", limit() * 0.5)], listed={"jinzu:node_f:FA"})
+    assert report.passed
+    assert report.lines()[0].startswith("LISTED node F of bank A")
+
+
+def test_an_unlisted_bank_over_budget_fails_beside_a_listed_one(tmp_path):
+    report = run(tmp_path, [("fa", "VSS", limit() * 2), ("fb", "VSS", limit() * 2)], listed={"jinzu:node_f:FA"})
+    assert not report.passed
+    assert report.lines()[1].startswith("FAIL node F of bank B")
+
+
+def test_a_listed_bank_within_budget_fails(tmp_path):
+    report = run(tmp_path, [("fa", "VSS", limit() * 0.5), ("fb", "VSS", limit() * 0.5)], listed={"jinzu:node_f:FB"})
+    assert not report.passed
+    assert "open item jinzu:node_f:FB is left" in report.lines()[1]
+
+
+def test_a_listed_net_that_is_no_node_f_fails(tmp_path):
+    report = run(tmp_path, [], listed={"jinzu:node_f:FC"})
+    assert not report.passed
+    assert any("names no node F" in line for line in report.lines())
