@@ -360,8 +360,8 @@ The first line of the schematic says that the command generated it. The nets
 and instance names are those of the seed, with the summing nodes named SUMA
 and SUMB and the sign bits SA and SB on the ports. With the seed's sizes and
 counts the generated netlist repeats the seed line for line, which a test
-holds. Dummy units are drawn as capacitors with both plates on VSS, once the
-placeholder gives a count.
+holds. The array's dummy units are not in the schematic. Their plates are
+both on VSS, and signoff's LVS drops such capacitors (Capacitor array).
 
 Runs
 ----

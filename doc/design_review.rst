@@ -24,7 +24,7 @@ First pass
      - Full-span step into 100 pF. The summing node was reset for half of every cycle and a class-A output stage slewed at 10 uA, so settling took 4.9 to 7.75 us.
      - fatal
      - Two adder banks take turns, so the loop is always closed. The output stage is class AB with at least 80 uA each way. C4 is about 10 pF.
-     - existing: ``amp`` rows ``amp_isink`` and ``amp_isource`` on ``bbg_amp``; planned: ``step`` at every corner
+     - existing: ``amp`` rows ``amp_isink`` and ``amp_isource`` on ``bbg_amp``; ``bbg_adder`` with two banks, and the adder loop study with stand-ins for CP1 and M5, in which the banks take turns on X (Adder sizing, Loop study); planned: ``step`` at every corner
    * - 3
      - Step from -16 to +15, or reset from -16, at 1.32 V. M5 closed at VPW = -0.4 V and saw VGS = 1.72 V, and the output NMOS drain was forward-biased by 0.4 V.
      - serious
@@ -39,12 +39,12 @@ First pass
      - Monte Carlo at code -16. The amplifier integrated its own offset while X was reset, and with sigma(Vos) = 2 mV the 3 sigma error reached 35 to 48 mV.
      - serious
      - The alternating banks remove the reset of X. The input pair is sized for sigma(Vos) of 1 mV at most.
-     - existing: ``amp_offset_mismatch`` on ``bbg_amp`` (0.797 mV), ``jinzu mismatch amp`` (prediction within 30 % of the Monte Carlo at tt, ss and ff; 3 sigma at VPW of 9.0 to 13.4 mV with the INN load on X, past the 9 mV budget, listed); planned: ``error_mc_lowest``, ``error_mc_highest``
+     - existing: ``amp_offset_mismatch`` on ``bbg_amp`` (0.797 mV), ``jinzu mismatch amp`` (prediction within 30 % of the Monte Carlo at tt, ss and ff; 3 sigma at VPW of 9.0 to 13.4 mV with the INN load on X, past the 9 mV budget, listed); the error stack of ``jinzu size adder`` at the sized noise gain of 4.09 to 4.41 (Adder sizing, Error at the ends); planned: ``error_mc_lowest``, ``error_mc_highest``
    * - 6
      - Code -16 with C3 drawn over transistors. Node F on C3's Metal5 plate gave Cp_F of 5 % and about 20 mV of gain error.
      - serious
      - Node F is the top plate of C3 and CF, C3's bottom plate is on the summing node, and nothing is routed under C3 or CF. Budget 0.5 %.
-     - planned: ``error_ends`` after extraction, the node F detour fault
+     - existing: the node F check on the extracted ``bbg_adder`` (Cp_F of 1.110 % and 1.789 % of C3 + CF, past the 0.5 % budget and listed) and the planted node F detour fault, which the listed misses hide (Adder layout); planned: ``error_ends`` after extraction
    * - 7
      - Step at ff_hot_high. Settling needs an output stage gm of at least 0.25 mS, 12 uA at 125 C for the small-signal part alone.
      - serious
@@ -64,7 +64,7 @@ First pass
      - Reverse bias at ss -40 C and 0.9 V. CF's VSS switch, driven from VDDAUX = 0.5 V, settled to -2.9 mV in 380 ns.
      - serious
      - CF's VSS switch is driven to VDD through a stacked driver.
-     - planned: ``transfer`` at ss_cold_low
+     - existing: CF's VSS switch XFN is driven to VGH, the lower of VDD and VLOW + 1.6 V, through two stacked PMOS, and ``jinzu size adder`` gives it a settling margin of 9.35 at ss, -40 C and 0.9 V (Adder sizing); the adder loop study at ss_cold_low with VGH from a stand-in (Adder sizing, Loop study); planned: ``transfer`` at ss_cold_low
    * - 11
      - Code 0 in forward bias. The output stage rails at VSS, and the crossover step depends on the pull-down's residual.
      - note

@@ -286,7 +286,8 @@ def junction_capacitance(kit, size, process, side, reverse=0.0):
 
 
 def dummy_count(counts):
-    """Placeholder until the array placer gives the number of dummy units it draws."""
+    """Dummy units listed in the schematic: none, since signoff's LVS drops capacitors with both plates on VSS
+    and the array's dummies are drawn so (Capacitor array)."""
     return 0
 
 

@@ -423,15 +423,25 @@ class Stand:
     ("prediction", False, False, False, True, 0, ["prediction"]),
     ("prediction", True, True, True, False, 1, ["prediction"]),
 ])
-def test_command_runs_the_chosen_checks(monkeypatch, capsys, only, placement_passes, antenna_passes,
+def test_command_runs_the_chosen_checks(monkeypatch, capsys, tmp_path, only, placement_passes, antenna_passes,
                                         node_passes, prediction_passes, code, ran):
     monkeypatch.setattr(placement, "check", lambda *arguments: Stand(placement_passes, "placement"))
     monkeypatch.setattr(antenna, "check", lambda *arguments: Stand(antenna_passes, "antenna"))
-    monkeypatch.setattr(node_f, "check", lambda *arguments: Stand(node_passes, "node F"))
+    monkeypatch.setattr(node_f, "check", lambda *arguments, **keywords: Stand(node_passes, "node F"))
     monkeypatch.setattr(score, "score", lambda *arguments: Stand(prediction_passes, "prediction"))
     parser = argparse.ArgumentParser()
     check.add_arguments(parser)
-    args = parser.parse_args([] if only is None else ["--only", only])
+    (tmp_path / "pending").write_text("# no open items\n")
+    args = parser.parse_args(([] if only is None else ["--only", only]) + ["--pending", str(tmp_path / "pending")])
     assert check.run(args) == code
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines] == ran
+
+
+def test_node_f_check_without_open_items_fails(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(node_f, "check", lambda *arguments, **keywords: Stand(True, "node F"))
+    parser = argparse.ArgumentParser()
+    check.add_arguments(parser)
+    args = parser.parse_args(["--only", "node_f", "--pending", str(tmp_path / "absent")])
+    assert check.run(args) == 1
+    assert "cannot be read" in capsys.readouterr().out
