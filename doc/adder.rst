@@ -353,6 +353,133 @@ The transfer does not depend on F's reset voltage, only node F's swing does.
 
 The array's estimated area exceeds 8000 um2, as above.
 
+Loop study
+----------
+
+``benches/study/adder_loop.py`` closes the loop of ``bbg_bias``,
+``bbg_amp``, ``bbg_clkgen`` and ``bbg_adder`` for one code at one corner and
+averages VPW over the last bank cycle. It runs outside CI. Its figures are
+study figures, not the specification's rows, which are judged only on the
+whole generator. The blocks that do not exist yet are replaced by stand-ins,
+each named as such in the deck and part of no cell.
+
+==========================  ====================================================================
+Stand-in                    What it does
+==========================  ====================================================================
+CP1 and M5                  VPW = VAMP - VDD while SIGN is 1 and VPW = VAMP while it is 0, an
+                            ideal source; the 100 pF and 1 uA of VPW sit on VAMP, and CC runs
+                            from VPW to CMP
+negative region             VLOW = min(VPW, 0), VGH = min(VDD, VLOW + 1.6 V), GNb = VLOW +
+                            V(BKb), GPb = VLOW + the lower of V(BKb) and V(BKb) through 1 ns
+VBIAS buffer                the adder's VBIAS port takes a copy of VBIAS through 100 ohm
+start                       VAMP at the code's ideal level, CMP and X at the operating point of
+                            ``jinzu size amp``; the first 24 clock periods are 10 ns long, so
+                            that both code registers hold the code within about 100 ns
+==========================  ====================================================================
+
+The buffer is there because the summing node is reset to VBIAS while the
+plates of C2 and C1 move, and their charge, up to 16 Cu times VREF at each
+swap, flows into the 1 uA diode that sets VBIAS and the amplifier's INP. In
+run L0, on the seed's sizes and its extracted layout at tt, the loop without
+the buffer settled at -421.6 mV for code -16 and 384.8 mV for +15 and gave a
+crossover step of 1.581 LSB, against -402.2 mV, 376.4 mV and 1.269 LSB with
+it. ``jinzu size adder`` finds the same weakness from the reset's time
+constant (``jinzu:size_adder:vbias``). A low-impedance reset level is a change
+to the architecture and has not been made.
+
+Each run lasts 4 us. VPW is averaged over 2.4 to 3.2 us and over 3.2 to 4 us,
+and the change between the two shows how far the code has settled.
+
+The adder is its generated schematic in run L1, and ``bbg_bias``, ``bbg_amp``
+and ``bbg_clkgen`` are the netlists that ``signoff run signoff/bbg.toml --only
+drc,lvs,pex`` extracted from the layouts of this commit. The extracted adder
+came too late in the work for the 96 runs, so its wiring, and with it node F's
+parasitic of 1.1 to 1.8 %, is not in L1.
+
+====  ========================================================================
+Run   What was run
+====  ========================================================================
+L0    ``adder_loop.py --corners tt --codes=-16,-1,0,15 --stop 4000`` on the
+      extracted seed layout of the adder (seed sizes, plain capacitor grid),
+      with and without the VBIAS buffer
+L1    ``adder_loop.py --netlists FOLDER --codes=-16:15 --stop 4000 --jobs 5``
+      at tt, ss_cold_low and ff_hot_high, FOLDER holding the adder's
+      schematic and the other three extracted netlists; runs that stopped
+      with a time step too small at ff_hot_high were run again with
+      ``--codes`` naming them, which retries with a 10 ns step limit
+F1    L1's command at tt for codes -1 and 0 on a copy of the adder's schematic
+      with the planted fault that drops one unit of C1 from both banks
+====  ========================================================================
+
+
+Figures of run L1, with tt, ss and ff for tt, ss_cold_low and ff_hot_high.
+The error, in mV, is VPW over the last bank cycle less the code times 25 mV,
+and the DNL, in LSB, is each step against 25 mV.
+
+=====  =========  ========  =========  ========  =========  ========
+Code   Error tt   DNL tt    Error ss   DNL ss    Error ff   DNL ff
+=====  =========  ========  =========  ========  =========  ========
+  -16      -6.54                -6.98               -15.69
+  -15      -5.90    +0.026      -6.49    +0.020     -14.27    +0.057
+  -14      -5.48    +0.016      -5.99    +0.020     -12.96    +0.052
+  -13      -4.89    +0.024      -5.43    +0.022     -11.88    +0.043
+  -12      -4.47    +0.017      -5.06    +0.015     -10.73    +0.046
+  -11      -3.93    +0.021      -4.47    +0.024      -9.74    +0.040
+  -10      -3.60    +0.013      -3.94    +0.021      -8.77    +0.039
+   -9      -3.05    +0.022      -3.34    +0.024      -7.83    +0.037
+   -8      -2.84    +0.008      -3.27    +0.002      -6.87    +0.038
+   -7      -2.39    +0.018      -2.65    +0.025      -6.09    +0.032
+   -6      -2.13    +0.010      -2.17    +0.019      -5.53    +0.022
+   -5      -1.75    +0.015      -1.54    +0.025      -5.34    +0.008
+   -4      -1.81    -0.002      -1.30    +0.009      -5.58    -0.010
+   -3      -2.65    -0.033      -1.01    +0.012      -7.16    -0.063
+   -2      -5.03    -0.096      -1.66    -0.026     -11.32    -0.166
+   -1     -10.96    -0.237      -4.78    -0.125     -19.07    -0.310
+   +0      +7.34    +0.732      +7.64    +0.497     +10.29    +1.175
+   +1      +1.56    -0.231      +3.19    -0.178      +0.77    -0.381
+   +2      +0.58    -0.039      +2.60    -0.024      -2.16    -0.117
+   +3      +0.38    -0.008      +2.64    +0.002      -2.89    -0.029
+   +4      +0.18    -0.008      +2.90    +0.011      -3.03    -0.005
+   +5      +0.39    +0.009      +3.31    +0.016      -2.94    +0.004
+   +6      +0.56    +0.007      +3.74    +0.017      -2.63    +0.012
+   +7      +1.03    +0.019      +4.27    +0.021      -2.21    +0.017
+   +8      +0.77    -0.010      +4.36    +0.003      -2.15    +0.002
+   +9      +1.12    +0.014      +4.88    +0.021      -1.77    +0.015
+  +10      +1.36    +0.009      +5.45    +0.023      -1.31    +0.018
+  +11      +1.83    +0.019      +6.11    +0.026      -0.74    +0.023
+  +12      +1.96    +0.005      +6.72    +0.024      -0.38    +0.014
+  +13      +2.35    +0.015      +7.58    +0.034      +0.07    +0.018
+  +14      +2.71    +0.014      +8.79    +0.048      +0.43    +0.014
+  +15      +3.11    +0.016     +10.86    +0.083      +0.87    +0.018
+=====  =========  ========  =========  ========  =========  ========
+
+Away from the crossover the steps are within 0.04 LSB of 25 mV at tt and
+ss_cold_low and within 0.06 LSB at ff_hot_high, and the slope from -16 to +15
+gives an LSB of 25.31, 25.58 and 25.53 mV. The crossover step from code -1 to
+code 0 is 1.732, 1.497 and 2.175 LSB at tt, ss_cold_low and ff_hot_high, a
+DNL of +0.73, +0.50 and +1.17 LSB. At code -1 the loop must hold VAMP 25 mV
+below VDD, and at code 0 at VSS, where the output stage leaves its saturated
+region and the loop gain falls. The codes beside the crossover are also the
+ones still moving at 4 us, by up to 1.39, 0.77 and 2.13 mV from one bank
+cycle to the next, against 0.23 mV or less elsewhere. The worst errors are
+-10.96 mV (code -1, tt), +10.86 mV (+15, ss_cold_low) and -19.07 mV (-1,
+ff_hot_high).
+
+Five runs at ff_hot_high (codes -9, +5, +7, +9 and +10) stopped with a time
+step too small at node IBIAS about 115 ns into the fast clock start and ran
+with the 10 ns step limit. Four more (-12, -10, -6 and -3) stopped again and
+ran with a start burst of 12 ns periods. The figures above include them.
+
+Run F1 puts the planted fault of one C1 unit dropped from both banks through
+the study at tt. Code -1 moves from -35.96 to -21.44 mV and code 0 from +7.34
+to +7.19 mV, so the crossover step falls from 1.732 to 1.145 LSB. The ideal
+charge balance moves code -1 by a whole LSB. The study's crossover DNL of
++0.73 LSB past the 0.5 LSB limit without the fault and +0.15 LSB with it
+means that the crossover row, as the study sees it, would pass the faulted
+adder and fail the drawn one. The fault stays listed until the whole
+generator exists, and the crossover itself is listed as
+``jinzu:study:adder_loop``.
+
 Schematic
 ---------
 

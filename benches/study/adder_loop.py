@@ -2,6 +2,7 @@
 import argparse
 import json
 import math
+import math
 import os
 import re
 import shutil
@@ -35,7 +36,7 @@ DECK = """* adder loop at {corner}, code {code}
 Vdd vdd 0 {vdd}
 Vref vref 0 {vref}
 Iib vdd ibias 1u
-* the first {burst} clock periods are 10 ns long, so that both code registers hold the code within about 100 ns
+* the first {burst} clock periods are {fast} ns long, so that both code registers hold the code within about 100 ns
 Vclk clk 0 pwl({clock})
 Vrst rstn 0 pwl(0 0 4n 0 5n {vdd})
 Vsign sign 0 {sign}
@@ -80,7 +81,7 @@ Bgpb gpb 0 V = v(vlow) + min(v(bkb), v(bkbd))
 .ic v(vamp)={vamp0} v(cmp)={cmp0:.4f} v(x)={x0:.4f}
 .control
 set num_threads=1
-tran 0.1n {stop}n 0 20n
+tran 0.1n {stop}n 0 {tmax}n
 meas tran vpw_early avg v(vpw) from={early}n to={middle}n
 meas tran vpw_late avg v(vpw) from={middle}n to={stop}n
 echo {end}
@@ -100,10 +101,10 @@ def options():
 BURST = 24
 
 
-def clock(vdd, stop):
-    """CLK as a piecewise-linear list: BURST periods of 10 ns, then 10 MHz, 1 ns edges, low first."""
+def clock(vdd, stop, fast=10.0):
+    """CLK as a piecewise-linear list: BURST periods of fast ns, then 10 MHz, 1 ns edges, low first."""
     points, time = [(0.0, 0.0)], 0.0
-    period = 10.0
+    period = fast
     count = 0
     while time < stop:
         if count == BURST:
@@ -123,7 +124,7 @@ def start(corner, predictions):
     return vdd - data["devices"]["bbg_amp.XMP"][name]["vgs"], data["devices"]["bbg_bias.XMB5"][name]["vgs"]
 
 
-def deck(corner, code, netlists, stop, predictions="build/size/bbg_amp.json"):
+def deck(corner, code, netlists, stop, predictions="build/size/bbg_amp.json", tmax=20, fast=10.0):
     process, cap, temp, vdd = CORNERS[corner]
     cmp0, x0 = start(corner, predictions)
     sign, mag = (1, code + 16) if code < 0 else (0, code)
@@ -133,24 +134,68 @@ def deck(corner, code, netlists, stop, predictions="build/size/bbg_amp.json"):
     bits = {f"mag{k}": vdd * ((mag >> k) & 1) for k in range(4)}
     return DECK.format(corner=corner, code=code, models=models, process=process, cap=cap, options=options(),
                        temp=temp, vdd=vdd, vref=VREF, includes=includes, sign=vdd * sign, **bits,
-                       vamp0=target + vdd * sign, cmp0=cmp0, x0=x0, stop=stop, burst=BURST, clock=clock(vdd, stop), early=stop - 1600, middle=stop - 800, end=END)
+                       vamp0=target + vdd * sign, cmp0=cmp0, x0=x0, stop=stop, tmax=tmax, burst=BURST, fast=f"{fast:g}", clock=clock(vdd, stop, fast), early=stop - 1600, middle=stop - 800, end=END)
 
 
-def run(corner, code, netlists, root, stop):
-    folder = Path(root) / corner / f"code{code:+d}"
+def attempt(corner, code, netlists, folder, stop, tmax, fast):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck(corner, code, netlists, stop))
+    (folder / "run.sp").write_text(deck(corner, code, netlists, stop, tmax=tmax, fast=fast))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK=KIT), stdin=subprocess.DEVNULL)
     text = result.stdout + result.stderr
     (folder / "run.out").write_text(text)
-    values = dict((name, float(value)) for name, value in AVERAGE.findall("\n".join(l.strip() for l in text.splitlines())))
-    if result.returncode != 0 or END not in text or set(values) != {"vpw_early", "vpw_late"}:
-        raise RuntimeError(f"{corner} code {code}: no result, see {folder / 'run.out'}")
+    return None if result.returncode != 0 else averages(text)
+
+
+def averages(text):
+    """VPW over the two last bank cycles, or None for a run that stopped, failed or printed something else."""
+    if re.search(r"aborted|timestep too small|^\s*error", text, re.IGNORECASE | re.MULTILINE) or END not in text:
+        return None
+    found = AVERAGE.findall("\n".join(line.strip() for line in text.splitlines()))
+    values = {}
+    for name, value in found:
+        if name in values:
+            return None
+        try:
+            values[name] = float(value)
+        except ValueError:
+            return None
+    if set(values) != {"vpw_early", "vpw_late"} or not all(math.isfinite(v) for v in values.values()):
+        return None
     return values["vpw_early"], values["vpw_late"]
+
+
+def summary(late, codes):
+    """Largest error (mV, code), largest DNL (LSB, code) and the crossover step (LSB) of one corner's codes."""
+    worst_error, worst_dnl, previous = (0.0, None), (0.0, None), None
+    for code in codes:
+        if code not in late:
+            previous = None
+            continue
+        error = (late[code] - code * LSB) * 1e3
+        if abs(error) > abs(worst_error[0]):
+            worst_error = (error, code)
+        if previous is not None:
+            dnl = (late[code] - previous) / LSB - 1
+            if abs(dnl) > abs(worst_dnl[0]):
+                worst_dnl = (dnl, code)
+        previous = late[code]
+    step = (late[0] - late[-1]) / LSB if 0 in late and -1 in late else None
+    return worst_error, worst_dnl, step
+
+
+def run(corner, code, netlists, root, stop):
+    """One code at one corner; a run that stops early is tried again with a 10 ns step limit, then with a
+    start burst of 12 ns periods."""
+    folder = Path(root) / corner / f"code{code:+d}"
+    for tmax, fast in ((20, 10.0), (10, 10.0), (20, 12.0)):
+        values = attempt(corner, code, netlists, folder, stop, tmax, fast)
+        if values is not None:
+            return values
+    raise RuntimeError(f"{corner} code {code}: no result, see {folder / 'run.out'}")
 
 
 def main():
@@ -180,24 +225,22 @@ def main():
             failed.append(str(error))
     for corner in corners:
         print(f"{corner}: code, VPW over the last bank cycle (mV), error (mV), change from the cycle before (mV), DNL (LSB)")
+        late = {code: results[(corner, code)][1] for code in codes if (corner, code) in results}
         previous = None
-        worst_error, worst_dnl = 0.0, 0.0
         for code in codes:
-            if (corner, code) not in results:
+            if code not in late:
                 print(f"  {code:+3d}  no result")
                 previous = None
                 continue
-            early, late = results[(corner, code)]
-            error = late - code * LSB
-            dnl = "" if previous is None else f"{(late - previous) / LSB - 1:+.3f}"
-            if dnl:
-                worst_dnl = max(worst_dnl, abs(float(dnl)))
-            worst_error = max(worst_error, abs(error))
-            print(f"  {code:+3d}  {late * 1e3:9.2f}  {error * 1e3:+7.2f}  {(late - early) * 1e3:+7.3f}  {dnl}")
-            previous = late
-        print(f"{corner}: largest |error| {worst_error * 1e3:.2f} mV, largest |DNL| {worst_dnl:.3f} LSB")
-        if (corner, -1) in results and (corner, 0) in results:
-            step = (results[(corner, 0)][1] - results[(corner, -1)][1]) / LSB
+            early = results[(corner, code)][0]
+            dnl = "" if previous is None else f"{(late[code] - previous) / LSB - 1:+.3f}"
+            print(f"  {code:+3d}  {late[code] * 1e3:9.2f}  {(late[code] - code * LSB) * 1e3:+7.2f}  "
+                  f"{(late[code] - early) * 1e3:+7.3f}  {dnl}")
+            previous = late[code]
+        (error, error_code), (dnl, dnl_code), step = summary(late, codes)
+        print(f"{corner}: largest |error| {abs(error):.2f} mV at code {error_code}, largest |DNL| {abs(dnl):.3f} LSB "
+              f"at code {dnl_code}")
+        if step is not None:
             print(f"{corner}: crossover step from -1 to 0 is {step:.3f} LSB, DNL {step - 1:+.3f} LSB")
     for line in failed:
         print(f"FAILED {line}")

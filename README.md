@@ -45,7 +45,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 | `design/` | SPICE schematic of every cell |
 | `layout/` | KLayout Python generators, one per cell |
 | `benches/` | ngspice testbenches |
-| `benches/study/` | runs outside CI: the stand-in for the rate, the crossing study of the clock generator, the speed and interpolation error of the device tables, and the adder's reset and charge injection at its sized switches |
+| `benches/study/` | runs outside CI: the stand-in for the rate, the crossing study of the clock generator, the speed and interpolation error of the device tables, the adder's reset and charge injection at its sized switches, and the adder loop study with stand-ins for the blocks not drawn yet |
 | `signoff/` | `bbg.toml`, the specification `bbg.limits.toml` (a copy of the locked table, never edited) and `pending` |
 | `views/` | symbol, LEF and Verilog-A model (not generated yet) |
 | `doc/` | design notes, the design review table and studies, among them the transient settings, the crossing study and the device tables |
