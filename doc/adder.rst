@@ -394,7 +394,7 @@ The adder is its generated schematic in run L1, and ``bbg_bias``, ``bbg_amp``
 and ``bbg_clkgen`` are the netlists that ``signoff run signoff/bbg.toml --only
 drc,lvs,pex`` extracted from the layouts of this commit. The extracted adder
 came too late in the work for the 96 runs, so its wiring, and with it node F's
-parasitic of 1.1 to 1.8 %, is not in L1.
+parasitic of 1.1 to 1.8 %, is not in L1. Run L2 takes it at tt.
 
 ====  ========================================================================
 Run   What was run
@@ -407,6 +407,9 @@ L1    ``adder_loop.py --netlists FOLDER --codes=-16:15 --stop 4000 --jobs 5``
       schematic and the other three extracted netlists; runs that stopped
       with a time step too small at ff_hot_high were run again with
       ``--codes`` naming them, which retries with a 10 ns step limit
+L2    L1's command at tt alone, with the adder's netlist extracted by
+      ``signoff extract signoff/bbg.toml bbg_adder`` from the layout on the
+      common-centroid array in place of its schematic
 F1    L1's command at tt for codes -1 and 0 on a copy of the adder's schematic
       with the planted fault that drops one unit of C1 from both banks
 ====  ========================================================================
@@ -464,6 +467,13 @@ ones still moving at 4 us, by up to 1.39, 0.77 and 2.13 mV from one bank
 cycle to the next, against 0.23 mV or less elsewhere. The worst errors are
 -10.96 mV (code -1, tt), +10.86 mV (+15, ss_cold_low) and -19.07 mV (-1,
 ff_hot_high).
+
+With the extracted adder at tt (run L2) the slope gives an LSB of 25.28 mV,
+the codes below zero sit 8 to 10 mV low away from the crossover (3 to 6 mV in
+L1), the steps away from the crossover stay within 0.05 LSB, and the
+crossover step grows to 2.164 LSB, a DNL of +1.16 LSB. The worst error is
+-19.31 mV at code -1, and codes -1 and 0 still move by 1.28 and 1.18 mV per
+bank cycle at 4 us.
 
 Five runs at ff_hot_high (codes -9, +5, +7, +9 and +10) stopped with a time
 step too small at node IBIAS about 115 ns into the fast clock start and ran

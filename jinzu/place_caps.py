@@ -1,11 +1,8 @@
-import json
 import os
-import shutil
-import subprocess
 import sys
 
 from jinzu.layout.caps import UNITS, CapError, CapRequest, make_plan, parse_counts
-from jinzu.place_pair import klayout_environment
+from jinzu.place_pair import draw
 from jinzu.layout.pair import PairError
 
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "layout", "caps_main.py")
@@ -36,20 +33,9 @@ def build_request(args):
 def run(args):
     try:
         request = build_request(args)
-        env = klayout_environment()
     except (CapError, PairError) as error:
         print(f"jinzu place caps: {error}", file=sys.stderr)
         return 2
-    klayout = os.environ.get("KLAYOUT", "klayout")
-    if shutil.which(klayout) is None:
-        print(f"jinzu place caps: {klayout} is not on PATH", file=sys.stderr)
-        return 2
-    payload = json.dumps({"counts": request.counts.text(), "unit": request.unit, "w": request.w, "l": request.l,
-                          "banks": list(request.banks), "cell": request.cell, "name": request.name,
-                          "labels": not args.no_labels})
-    command = [klayout, "-zz", "-r", SCRIPT, "-rd", f"request={payload}", "-rd", f"output={args.output}"]
-    result = subprocess.run(command, env=env)
-    if result.returncode != 0:
-        print(f"jinzu place caps: klayout failed with exit code {result.returncode}", file=sys.stderr)
-        return 1
-    return 0
+    payload = {"counts": request.counts.text(), "unit": request.unit, "w": request.w, "l": request.l,
+               "banks": list(request.banks), "cell": request.cell, "name": request.name, "labels": not args.no_labels}
+    return draw(SCRIPT, payload, args.output, "jinzu place caps")

@@ -58,21 +58,30 @@ def klayout_environment():
     return env
 
 
-def run(args):
+def draw(script, payload, output, command_name):
+    """Run a KLayout drawing script with a JSON request; 0 when it wrote the output, else the exit status."""
     try:
-        request = build_request(args)
         env = klayout_environment()
     except PairError as error:
-        print(f"jinzu place pair: {error}", file=sys.stderr)
+        print(f"{command_name}: {error}", file=sys.stderr)
         return 2
     klayout = os.environ.get("KLAYOUT", "klayout")
     if shutil.which(klayout) is None:
-        print(f"jinzu place pair: {klayout} is not on PATH", file=sys.stderr)
+        print(f"{command_name}: {klayout} is not on PATH", file=sys.stderr)
         return 2
-    payload = json.dumps({"pair": dataclasses.asdict(request), "labels": not args.no_labels})
-    command = [klayout, "-zz", "-r", SCRIPT, "-rd", f"request={payload}", "-rd", f"output={args.output}"]
+    command = [klayout, "-zz", "-r", script, "-rd", f"request={json.dumps(payload)}", "-rd", f"output={output}"]
     result = subprocess.run(command, env=env)
     if result.returncode != 0:
-        print(f"jinzu place pair: klayout failed with exit code {result.returncode}", file=sys.stderr)
+        print(f"{command_name}: klayout failed with exit code {result.returncode}", file=sys.stderr)
         return 1
     return 0
+
+
+def run(args):
+    try:
+        request = build_request(args)
+    except PairError as error:
+        print(f"jinzu place pair: {error}", file=sys.stderr)
+        return 2
+    return draw(SCRIPT, {"pair": dataclasses.asdict(request), "labels": not args.no_labels}, args.output,
+                "jinzu place pair")

@@ -8,12 +8,23 @@ class SchematicError(ValueError):
 
 
 @dataclass
-class Device:
+class Element:
     name: str
     nets: list
     model: str
     params: dict = field(default_factory=dict)
 
+    @property
+    def w(self):
+        return self.params["w"]
+
+    @property
+    def l(self):
+        return self.params["l"]
+
+
+@dataclass
+class Device(Element):
     @property
     def drain(self):
         return self.nets[0]
@@ -31,26 +42,13 @@ class Device:
         return self.nets[3]
 
     @property
-    def w(self):
-        return self.params["w"]
-
-    @property
-    def l(self):
-        return self.params["l"]
-
-    @property
     def ng(self):
         return int(self.params.get("ng", 1))
 
 
 @dataclass
-class Capacitor:
+class Capacitor(Element):
     """A capacitor with its top plate (PLUS) first, as the kit's LVS wants it."""
-
-    name: str
-    nets: list
-    model: str
-    params: dict = field(default_factory=dict)
 
     @property
     def plus(self):
@@ -59,14 +57,6 @@ class Capacitor:
     @property
     def minus(self):
         return self.nets[1]
-
-    @property
-    def w(self):
-        return self.params["w"]
-
-    @property
-    def l(self):
-        return self.params["l"]
 
 
 @dataclass
