@@ -8,14 +8,8 @@ from jinzu.layout import kit, schematic
 
 UNITS = {"cap_cmim": "cmim"}
 
-MIM = (36, 0)
-METAL3 = (30, 0)
-VIA3 = (49, 0)
-METAL4 = (50, 0)
-VIA4 = (66, 0)
-METAL5 = (67, 0)
-TOPVIA1 = (125, 0)
-TOPMETAL1 = (126, 0)
+MIM, METAL3, VIA3, METAL4, VIA4, METAL5 = kit.MIM, kit.METAL3, kit.VIA3, kit.METAL4, kit.VIA4, kit.METAL5
+TOPVIA1, TOPMETAL1 = kit.TOPVIA1, kit.TOPMETAL1
 TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 
