@@ -17,7 +17,7 @@ GDS := $(CELLS:%=build/gds/%.gds)
 PAIR_GDS := $(PAIRS:%=build/gds/bbg_amp__pair_%.gds)
 JINZU_SOURCES := $(wildcard jinzu/*.py jinzu/*/*.py)
 DEVICES := sg13_lv_nmos sg13_lv_pmos
-TABLE_CORNERS := tt.27 ss.-40 ff.125
+TABLE_CORNERS := tt.27 ss.-40 ff.125 sf.125 fs.125
 TABLES := $(foreach device,$(DEVICES),$(TABLE_CORNERS:%=build/lut/$(device).%.npz))
 JOBS ?= $(shell nproc)
 
@@ -25,11 +25,11 @@ JOBS ?= $(shell nproc)
 
 all: tables sizes layouts views
 
-# gm/ID tables at the corners of [[amp.corner]] in specs/bbg.toml, one command per device
+# gm/ID tables at the corners of [[amp.corner]] and [[amp.crossing]] in specs/bbg.toml, one command per device
 tables: $(TABLES)
 
-build/lut/%.tt.27.npz build/lut/%.ss.-40.npz build/lut/%.ff.125.npz: $(wildcard jinzu/lut/*.py)
-	$(PYTHON) -m jinzu lut $* --L 0.13:12 --corners tt@27,ss@-40,ff@125 --jobs $(JOBS) --output build/lut --run-dir build/lut/run-$*
+build/lut/%.tt.27.npz build/lut/%.ss.-40.npz build/lut/%.ff.125.npz build/lut/%.sf.125.npz build/lut/%.fs.125.npz: $(wildcard jinzu/lut/*.py)
+	$(PYTHON) -m jinzu lut $* --L 0.13:12 --corners tt@27,ss@-40,ff@125,sf@125,fs@125 --jobs $(JOBS) --output build/lut --run-dir build/lut/run-$*
 
 # writes the amplifier's and the bias's sizes into their schematics, then generates the adder's from them
 sizes: $(TABLES)

@@ -11,12 +11,12 @@ XM3B D1 D1 VDD VDD sg13_lv_pmos w=4.8u l=3.2u ng=1
 XM4A CMP D1 VDD VDD sg13_lv_pmos w=4.8u l=3.2u ng=1
 XM4B CMP D1 VDD VDD sg13_lv_pmos w=4.8u l=3.2u ng=1
 * sink drive: copy of the inn current less three quarters of the inp current
-XM5 D5 D1 VDD VDD sg13_lv_pmos w=9.6u l=3.2u ng=4
-XMS D5 INP VSS VSS sg13_lv_nmos w=10.4u l=11.1u ng=2
+XM5 D5 D1 VDD VDD sg13_lv_pmos w=14.4u l=3.2u ng=6
+XMS D5 INP VSS VSS sg13_lv_nmos w=15.6u l=9.2u ng=3
 XM6 D5 D5 VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 * output pair
-XMP VAMP CMP VDD VDD sg13_lv_pmos w=36u l=2u ng=9
-XMN VAMP D5 VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XMP VAMP CMP VDD VDD sg13_lv_pmos w=32u l=2u ng=8
+XMN VAMP D5 VSS VSS sg13_lv_nmos w=15u l=2u ng=8
 * reset
 XMI1 RST RST_N VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMI2 RST RST_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -390,11 +390,12 @@ to the architecture and has not been made.
 Each run lasts 4 us. VPW is averaged over 2.4 to 3.2 us and over 3.2 to 4 us,
 and the change between the two shows how far the code has settled.
 
-The adder is its generated schematic in run L1, and ``bbg_bias``, ``bbg_amp``
-and ``bbg_clkgen`` are the netlists that ``signoff run signoff/bbg.toml --only
-drc,lvs,pex`` extracted from the layouts of this commit. The extracted adder
-came too late in the work for the 96 runs, so its wiring, and with it node F's
-parasitic of 1.1 to 1.8 %, is not in L1. Run L2 takes it at tt.
+In run L3 all four cells are the netlists that ``signoff extract`` wrote from
+the layouts of the adder loop study's commit, so node F's wiring is in the
+loop at every corner. Run L1 took the adder's generated schematic with the
+other three cells extracted, and run L2 took the extracted adder at tt only,
+before L3 existed. L2 and L3 give the same figures at tt to the digits
+printed.
 
 ====  ========================================================================
 Run   What was run
@@ -410,75 +411,92 @@ L1    ``adder_loop.py --netlists FOLDER --codes=-16:15 --stop 4000 --jobs 5``
 L2    L1's command at tt alone, with the adder's netlist extracted by
       ``signoff extract signoff/bbg.toml bbg_adder`` from the layout on the
       common-centroid array in place of its schematic
+L3    ``signoff run signoff/bbg.toml --only drc,lvs,pex``, then ``signoff
+      extract signoff/bbg.toml CELL`` for each of the four cells, then
+      ``adder_loop.py --netlists FOLDER --corners tt,ss_cold_low,ff_hot_high
+      --codes=-16:15 --stop 4000 --jobs 7`` with FOLDER holding the four
+      extracted netlists; the amplifier is that of run Z1 (Amplifier
+      sizing), before the repair of its sink current
+P1    the deck of L3 at tt for codes -1 and 0, with the averages of CMP, D5,
+      D1, X, VBIAS and VAMP over the last bank cycle printed as well
 F1    L1's command at tt for codes -1 and 0 on a copy of the adder's schematic
       with the planted fault that drops one unit of C1 from both banks
 ====  ========================================================================
 
-
-Figures of run L1, with tt, ss and ff for tt, ss_cold_low and ff_hot_high.
+Figures of run L3, with tt, ss and ff for tt, ss_cold_low and ff_hot_high.
 The error, in mV, is VPW over the last bank cycle less the code times 25 mV,
 and the DNL, in LSB, is each step against 25 mV.
 
 =====  =========  ========  =========  ========  =========  ========
 Code   Error tt   DNL tt    Error ss   DNL ss    Error ff   DNL ff
 =====  =========  ========  =========  ========  =========  ========
-  -16      -6.54                -6.98               -15.69
-  -15      -5.90    +0.026      -6.49    +0.020     -14.27    +0.057
-  -14      -5.48    +0.016      -5.99    +0.020     -12.96    +0.052
-  -13      -4.89    +0.024      -5.43    +0.022     -11.88    +0.043
-  -12      -4.47    +0.017      -5.06    +0.015     -10.73    +0.046
-  -11      -3.93    +0.021      -4.47    +0.024      -9.74    +0.040
-  -10      -3.60    +0.013      -3.94    +0.021      -8.77    +0.039
-   -9      -3.05    +0.022      -3.34    +0.024      -7.83    +0.037
-   -8      -2.84    +0.008      -3.27    +0.002      -6.87    +0.038
-   -7      -2.39    +0.018      -2.65    +0.025      -6.09    +0.032
-   -6      -2.13    +0.010      -2.17    +0.019      -5.53    +0.022
-   -5      -1.75    +0.015      -1.54    +0.025      -5.34    +0.008
-   -4      -1.81    -0.002      -1.30    +0.009      -5.58    -0.010
-   -3      -2.65    -0.033      -1.01    +0.012      -7.16    -0.063
-   -2      -5.03    -0.096      -1.66    -0.026     -11.32    -0.166
-   -1     -10.96    -0.237      -4.78    -0.125     -19.07    -0.310
-   +0      +7.34    +0.732      +7.64    +0.497     +10.29    +1.175
-   +1      +1.56    -0.231      +3.19    -0.178      +0.77    -0.381
-   +2      +0.58    -0.039      +2.60    -0.024      -2.16    -0.117
-   +3      +0.38    -0.008      +2.64    +0.002      -2.89    -0.029
-   +4      +0.18    -0.008      +2.90    +0.011      -3.03    -0.005
-   +5      +0.39    +0.009      +3.31    +0.016      -2.94    +0.004
-   +6      +0.56    +0.007      +3.74    +0.017      -2.63    +0.012
-   +7      +1.03    +0.019      +4.27    +0.021      -2.21    +0.017
-   +8      +0.77    -0.010      +4.36    +0.003      -2.15    +0.002
-   +9      +1.12    +0.014      +4.88    +0.021      -1.77    +0.015
-  +10      +1.36    +0.009      +5.45    +0.023      -1.31    +0.018
-  +11      +1.83    +0.019      +6.11    +0.026      -0.74    +0.023
-  +12      +1.96    +0.005      +6.72    +0.024      -0.38    +0.014
-  +13      +2.35    +0.015      +7.58    +0.034      +0.07    +0.018
-  +14      +2.71    +0.014      +8.79    +0.048      +0.43    +0.014
-  +15      +3.11    +0.016     +10.86    +0.083      +0.87    +0.018
+  -16      -8.01                -2.16                -8.76
+  -15      -8.04    -0.001      -1.41    +0.030      -7.46    +0.052
+  -14      -8.57    -0.021      -1.01    +0.016      -7.19    +0.011
+  -13      -8.43    +0.005      -0.15    +0.034      -6.13    +0.042
+  -12      -8.66    -0.009      -0.02    +0.005      -5.89    +0.010
+  -11      -8.57    +0.004      +0.76    +0.031      -4.72    +0.047
+  -10      -9.08    -0.020      +1.22    +0.018      -5.04    -0.013
+   -9      -9.07    +0.000      +2.14    +0.037      -4.11    +0.037
+   -8      -8.76    +0.012      +2.06    -0.003      -4.06    +0.002
+   -7      -9.20    -0.017      +2.90    +0.034      -3.59    +0.019
+   -6      -9.78    -0.023      +3.24    +0.014      -3.63    -0.002
+   -5     -10.23    -0.018      +4.17    +0.037      -3.65    -0.001
+   -4     -10.25    -0.001      +4.06    -0.004      -4.95    -0.052
+   -3     -11.59    -0.053      +4.50    +0.018      -6.99    -0.082
+   -2     -14.17    -0.103      +3.24    -0.050     -12.01    -0.201
+   -1     -19.31    -0.206      -0.75    -0.160     -20.06    -0.322
+   +0      +9.78    +1.164      +9.23    +0.399     +12.36    +1.297
+   +1      +4.88    -0.196      +5.55    -0.147      +3.94    -0.337
+   +2      +3.08    -0.072      +4.94    -0.024      +0.56    -0.135
+   +3      +2.70    -0.015      +5.16    +0.009      -0.02    -0.023
+   +4      +1.50    -0.048      +5.16    +0.000      -1.24    -0.049
+   +5      +1.77    +0.011      +5.73    +0.023      -0.79    +0.018
+   +6      +1.22    -0.022      +6.32    +0.023      -1.24    -0.018
+   +7      +1.46    +0.010      +7.11    +0.032      -0.51    +0.029
+   +8      +0.95    -0.020      +7.01    -0.004      -1.45    -0.038
+   +9      +1.17    +0.009      +7.73    +0.029      -0.86    +0.024
+  +10      +0.80    -0.015      +8.36    +0.025      -0.71    +0.006
+  +11      +0.93    +0.005      +9.37    +0.040      -0.23    +0.019
+  +12      +0.76    -0.007      +9.92    +0.022      -0.86    -0.025
+  +13      +0.76    -0.000     +11.20    +0.051      -0.42    +0.018
+  +14      +0.52    -0.010     +12.86    +0.066      -0.42    -0.000
+  +15      +0.61    +0.004     +16.41    +0.142      +0.12    +0.021
 =====  =========  ========  =========  ========  =========  ========
 
-Away from the crossover the steps are within 0.04 LSB of 25 mV at tt and
-ss_cold_low and within 0.06 LSB at ff_hot_high, and the slope from -16 to +15
-gives an LSB of 25.31, 25.58 and 25.53 mV. The crossover step from code -1 to
-code 0 is 1.732, 1.497 and 2.175 LSB at tt, ss_cold_low and ff_hot_high, a
-DNL of +0.73, +0.50 and +1.17 LSB. At code -1 the loop must hold VAMP 25 mV
-below VDD, and at code 0 at VSS, where the output stage leaves its saturated
-region and the loop gain falls. The codes beside the crossover are also the
-ones still moving at 4 us, by up to 1.39, 0.77 and 2.13 mV from one bank
-cycle to the next, against 0.23 mV or less elsewhere. The worst errors are
--10.96 mV (code -1, tt), +10.86 mV (+15, ss_cold_low) and -19.07 mV (-1,
-ff_hot_high).
+The slope from -16 to +15 gives an LSB of 25.28, 25.60 and 25.29 mV at tt,
+ss_cold_low and ff_hot_high. Away from codes -2 to +1 the steps are within
+0.05 LSB of 25 mV at tt and ff_hot_high, and within 0.07 LSB at
+ss_cold_low up to code +14; the step to +15 there is +0.14 LSB. The crossover
+step from code -1 to code 0 is 2.164, 1.399 and 2.297 LSB, a DNL of +1.16,
++0.40 and +1.30 LSB against the 0.5 LSB row, so the study misses it at tt and
+ff_hot_high. The worst errors are -19.31 mV (code -1, tt), +16.41 mV (code
++15, ss_cold_low) and -20.06 mV (code -1, ff_hot_high), within the 30 mV of
+the error rows. Not every code has settled at 4 us: codes -1 and 0 still move
+by up to 1.28, 0.31 and 2.34 mV from one bank cycle to the next, and at
+ss_cold_low every code from +9 up moves by about 1 mV, code +15 by 2.35 mV,
+downwards, so the errors there are upper bounds of the settled ones. With the
+adder's schematic (run L1) the crossover step was 1.732, 1.497 and 2.175 LSB
+and the worst errors -10.96, +10.86 and -19.07 mV. At tt the codes from -16
+to -4 sit 8.0 to 10.3 mV low with the extracted adder, against 1.8 to 6.5 mV
+low with its schematic.
 
-With the extracted adder at tt (run L2) the slope gives an LSB of 25.28 mV,
-the codes below zero sit 8 to 10 mV low away from the crossover (3 to 6 mV in
-L1), the steps away from the crossover stay within 0.05 LSB, and the
-crossover step grows to 2.164 LSB, a DNL of +1.16 LSB. The worst error is
--19.31 mV at code -1, and codes -1 and 0 still move by 1.28 and 1.18 mV per
-bank cycle at 4 us.
+Seven runs at ff_hot_high stopped with a time step too small in the fast
+clock start: three (codes -11, -8 and -4) ran with the 10 ns step limit and
+four (-3, +2, +8 and +14) with the start burst of 12 ns periods. In run L1
+five runs there took the step limit and four more the 12 ns burst. The
+figures above include them.
 
-Five runs at ff_hot_high (codes -9, +5, +7, +9 and +10) stopped with a time
-step too small at node IBIAS about 115 ns into the fast clock start and ran
-with the 10 ns step limit. Four more (-12, -10, -6 and -3) stopped again and
-ran with a start burst of 12 ns periods. The figures above include them.
+Run P1 shows what sets the crossover. Over the last bank cycle at code -1,
+VAMP is 1.1557 V, 44 mV below VDD, with CMP at 0.616 V, 109 mV below its
+0.725 V at the start, and X 2.95 mV below VBIAS. At code 0 VAMP is 9.8 mV,
+CMP 0.864 V and X 2.81 mV above VBIAS. Near either rail the output device
+that must conduct, XMP at code -1 and XMN at code 0, works in its linear
+region, so the amplifier needs a few millivolts at X to move VAMP the last
+tens of millivolts, and the noise gain of about 4.2 carries about 12 mV of
+each to VPW. The amplifier's rows do not see this: their output swing
+figures drive X 100 mV from VBIAS. The loop also slows near the rails, which
+is why codes -1 and 0 are the slowest to settle.
 
 Run F1 puts the planted fault of one C1 unit dropped from both banks through
 the study at tt. Code -1 moves from -35.96 to -21.44 mV and code 0 from +7.34

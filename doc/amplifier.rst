@@ -75,32 +75,35 @@ rather than steering a fixed current, which the sink path below relies on,
 and the sources need no headroom (D1 sat at 0.39 V at ss_cold_low in run S1,
 on the earlier sizes).
 
-The two INN units load X with 0.525 pF at tt by the tables (run Z1 of
+The two INN units load X with 0.525 pF at tt by the tables (run Z2 of
 Amplifier sizing), which the adder's noise gain must allow for. This capacitance limits the size of the
 pair unit (see Sizing history).
 
 Output stage and the class-AB sink
 ----------------------------------
 
-XMP (w=36u l=2u ng=9) is driven from CMP and sources current into VAMP.
-XMN (w=16u l=2u ng=8) sinks current and is driven from D5, not from CMP. The
+XMP (w=32u l=2u ng=8) is driven from CMP and sources current into VAMP.
+XMN (w=15u l=2u ng=8) sinks current and is driven from D5, not from CMP. The
 current into D5 is built as follows:
 
-* XM5 (w=9.6u l=3.2u ng=4, the width of one load side) copies the INN side
-  current.
-* XMS (w=10.4u l=11.1u ng=2, 1.5 units in fingers of the unit's 5.2 um
-  width, gate on INP) removes three quarters of the INP side current.
-* The difference, 0.5 x IBIAS at balance, flows into the diode XM6
-  (w=1u l=2u), which XMN mirrors with a ratio of 16.
+* XM5 (w=14.4u l=3.2u ng=6, one and a half load sides in fingers of half a
+  load unit) copies one and a half times the INN side current.
+* XMS (w=15.6u l=9.2u ng=3, 2.7 units in fingers of the unit's 5.2 um
+  width, gate on INP) removes 1.35 times the INP side current.
+* The difference, 0.15 of a side or 0.3 x IBIAS at balance, flows into the
+  diode XM6 (w=1u l=2u), which XMN mirrors with a ratio of 15.
 
-By the unit ratios XMN carries 8 x IBIAS at balance and XMP the same less
-the 1 uA load. The mirror errors roughly double both (see Currents), and the
-width of XMP is chosen for the current it actually carries, so that its
-current per square and its VSG stay close to those of the load. When X
-rises, the INN side current grows and XMN sinks many times its quiescent
-current. When X falls, the INN side current drops below three quarters of
-the INP side current, XM6 turns off, XMN turns off, and M2 pulls CMP towards
-VSS so that XMP sources with its full gate drive.
+By the unit ratios XMN carries 4.5 x IBIAS at balance and XMP the same less
+the 1 uA load. The mirror errors raise both several times (see Currents, on
+the earlier sizes), and the width of XMP is chosen for the current it
+actually carries (Amplifier sizing, Method). When X rises, the INN side
+current grows, XM5 passes one and a half times that growth into XM6, and XMN
+sinks several times its quiescent current. When X falls, the INN side
+current drops below 0.9 times the INP side current, XM6 turns off, XMN turns
+off, and M2 pulls CMP towards VSS so that XMP sources with its full gate
+drive. Until the repair of the sink current at hot, low supply (Sizing
+history) XM5 was one load side and XMS removed three quarters of the INP
+side.
 
 Reset
 -----
@@ -143,8 +146,11 @@ Figure                 Unit    Condition
 Runs
 ----
 
-Every figure below names one of these runs. E2 is on the present sizes,
-written by ``jinzu size amp`` (run Z1 of Amplifier sizing). E1, S1 and S2
+Every figure below names one of these runs. E3, S3, M3 and X1 are on the
+present sizes, written by ``jinzu size amp`` (run Z2 of Amplifier sizing).
+E2 and X0 are on the sizes of run Z1, before the repair of the sink current
+(XM5 w=9.6u ng=4, XMS w=10.4u l=11.1u ng=2, XMN w=16u, XMP w=36u ng=9).
+E1, S1 and S2
 are on the earlier sizes of the hand calculation (pair unit w=6u l=7.2u, load
 unit w=6u l=3u, XMN w=14u ng=7, XMP w=44u ng=11, XMB1 to XMB4 w=2u l=4u), on
 which the design calculation below was made. H1 to H3 are on still earlier or
@@ -153,6 +159,27 @@ candidate sizes and are quoted under Sizing history only.
 ====  ========================================================================
 Run   What was run
 ====  ========================================================================
+E3    ``signoff run signoff/bbg.toml``: the ``amp`` bench on the extracted
+      netlists of the present sizes at tt, ss_cold_low and ff_hot_high, each
+      at 0.9, 1.2 and 1.32 V as the amplifier's rows now ask, with
+      ``amp_offset_mismatch`` over 100 samples at tt at each supply; the cell
+      areas from the same run
+M3    ``signoff sim signoff/bbg.toml amp --corner ff_hot_high --at vdd=1.32
+      --samples 100`` on the extracted netlists of the present sizes
+S3    ngspice ``op`` of the bench's circuit on the schematics with VAMP held
+      at VDD/2 and X at VBIAS and at VBIAS + 100 mV, printing ``ids`` and
+      ``vdss`` of the pair, the load, XM5, XMS, XM6 and XMN, at ff 125 C and
+      tt 27 C, each at 0.9 and 1.32 V; on the sizes of Z1 and on the present
+      sizes
+H4    the bench as a plain ngspice deck on copies of the Z1 schematics with a
+      candidate's XM5, XMS and XMN, at ff, sf and fs 125 C 0.9 V, ff and sf
+      125 C 1.32 V, tt 27 C 1.2 V and ss -40 C 0.9 V
+X1    ``python benches/study/amp_crossing.py`` after ``signoff run
+      signoff/bbg.toml --only drc,lvs,pex``: ``signoff sim`` of the ``amp``
+      bench on the extracted netlists at ss, ff, sf and fs, at -40 and 125 C,
+      with slow and fast capacitors, each at 0.9 and 1.32 V, through a scratch
+      copy of the configuration with a ``[[corner]]`` for each
+X0    X1's command on a checkout of the sizes of Z1 and their layouts
 E2    ``signoff sim signoff/bbg.toml amp``: the ``amp`` bench on the
       extracted netlists of the present sizes at tt, ss_cold_low and
       ff_hot_high, with ``amp_offset_mismatch`` over 100 mismatch samples at
@@ -185,12 +212,38 @@ H3    the nominal corners and H1 on a copy of the schematics, outside the
 Results
 -------
 
-Figures from run E2 on the extracted netlists of the present sizes. In the
-same run, ``amp_offset_mismatch`` gives a mean of +0.04 mV and a sigma of
-0.797 mV over 100 samples at tt, so mean less and plus three sigma are
--2.35 mV and +2.43 mV against the limits of -3 and +3 mV. The cell areas are
-268.5 um2 for ``bbg_bias`` and 2191.5 um2 for ``bbg_amp``. The figures of
-run E1 on the earlier sizes follow each for comparison.
+Figures from run E3 on the extracted netlists of the present sizes, at each
+corner's process and temperature and at both ends of the supply range as well
+as 1.2 V. Every row of the amplifier is met at all nine points.
+
+===========  =====  ======  =====  ======  =======  ========  ========  =======  =========  =======
+Corner       VDD    gain    fc     pm      iq       isink     isource   offset   vout_low   drop
+===========  =====  ======  =====  ======  =======  ========  ========  =======  =========  =======
+tt           0.9    61.73   423.0  73.4    16.75    123.7     186.0     +0.411   1.13       1.23
+tt           1.2    64.75   490.4  73.6    23.34    143.7     409.1     -0.104   1.06       0.88
+tt           1.32   65.83   512.8  73.7    25.85    150.4     512.5     -0.221   1.03       0.80
+ss_cold_low  0.9    62.82   502.2  74.1    13.20    155.5     182.7     +0.705   0.82       1.08
+ss_cold_low  1.2    65.55   602.6  74.3    20.79    184.3     451.5     +0.047   0.75       0.71
+ss_cold_low  1.32   66.58   635.3  74.4    23.77    193.9     579.7     -0.093   0.73       0.64
+ff_hot_high  0.9    60.62   335.5  72.2    20.39    93.6      187.8     -0.165   1.79       2.31
+ff_hot_high  1.2    63.76   376.9  72.8    25.68    106.3     366.3     -0.556   1.70       1.90
+ff_hot_high  1.32   64.84   390.6  72.9    27.65    110.6     446.9     -0.650   1.67       1.82
+===========  =====  ======  =====  ======  =======  ========  ========  =======  =========  =======
+
+The units are V, dB, kHz, deg, uA, uA, uA, mV, mV and mV; drop is
+``vout_high_drop_mv``. ``reset_mv`` is at most 0.295 mV (ss_cold_low,
+0.9 V). The thinnest rows are the gain at ff_hot_high and 0.9 V, 0.62 dB
+above 60 dB, and the offset at ss_cold_low and 0.9 V, 0.705 mV against
+1 mV. ``amp_offset_mismatch`` gives mean less and plus three sigma of -1.86
+and +2.54 mV at 0.9 V, -2.40 and +2.04 mV at 1.2 V and -2.52 and +1.93 mV at
+1.32 V over 100 samples at tt, against -3 and +3 mV. Over 100 samples at
+ff_hot_high and 1.32 V (M3), ``iq_ua`` runs from 25.69 to 29.71 uA with a
+sigma of 0.757 uA, so no sample exceeds the 30 uA of the row, which is held
+at the nominal devices only. The cell areas are 268.5 um2 for ``bbg_bias``
+and 2283.3 um2 for ``bbg_amp``.
+
+The figures of run E2 on the sizes of Z1, at each corner's own supply, and of
+E1 on the earlier sizes, follow for comparison.
 
 =====================  ======  =================  =================  =================
 Figure                 Unit    tt, E2 (E1)        ss_cold_low        ff_hot_high
@@ -208,12 +261,16 @@ Figure                 Unit    tt, E2 (E1)        ss_cold_low        ff_hot_high
 ``reset_mv``           mV      0.158 (0.158)      0.295 (0.295)      0.179 (0.179)
 =====================  ======  =================  =================  =================
 
+On the sizes of Z1, E2 gave ``amp_offset_mismatch`` a mean of +0.04 mV and a
+sigma of 0.797 mV over 100 samples at tt and 1.2 V, and cell areas of 268.5
+and 2191.5 um2.
+
 Design calculation
 ------------------
 
 This calculation was made on the earlier sizes listed under Runs, and its
 figures are theirs. ``jinzu size amp`` repeats it from the device tables for
-the present sizes, and Amplifier sizing compares its figures with run E2.
+the present sizes, and Amplifier sizing compares its figures with run E3.
 The hand figures are for tt unless a corner is named. Small-signal
 quantities (gm, gds, VT, cgg) are read from the operating point of run S1,
 and the figures they predict are compared with run E1, which measures them
@@ -404,13 +461,99 @@ In reset, XMR3 alone holds VAMP. Run S2 gives it 158 ohm at VGS = 1.2 V,
 so 1 uA leaves 0.158 mV, and ``reset_mv`` is 0.158 mV (E1, tt). At
 ss_cold_low, with 0.9 V of gate drive, it is 0.295 mV.
 
+On the present sizes the sink current at ff, 125 C and 0.9 V follows by hand
+from the currents of S3. At balance XM5 carries 3.77 uA against a side of
+2.36 uA, 1.597 sides. With X 100 mV above VBIAS a side carries 6.04 uA, so
+XM5 carries 1.597 x 6.04 = 9.65 uA, and XMS, whose gate stays at VBIAS,
+3.19 uA. XM6 then takes 6.46 uA, and XMN, whose drain sits within 20 mV of
+XM6's in this case, mirrors it by its width ratio of 15, 96.9 uA by hand
+against 93.6 uA from S3 and 93.61 uA from E3, 3.5 % high. The same
+calculation on the sizes of Z1 gives 16 x (1.062 x 6.04 - 1.78) = 74.2 uA
+against 73.2 uA (S3).
+
 Sizing history
 --------------
 
-The present sizes are written by ``jinzu size amp`` from the offset budget,
+Sink current at hot, low supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the sizes of run Z1 the amplifier's rows were held at the three corners
+of the configuration only. Run X0, the crossing study on those sizes, found
+``amp_isink`` missed at every hot crossing at 0.9 V, and ``amp_gain`` too at
+ss, 125 C and 0.9 V.
+
+=================  ============  =============  ============  =============
+Crossing, 0.9 V    isink, X0     isink, X1      gain, X0      gain, X1
+=================  ============  =============  ============  =============
+ss, 125 C          65.4 uA       83.1 uA        59.82 dB      60.05 dB
+ff, 125 C          73.2 uA       93.6 uA        60.50 dB      60.62 dB
+sf, 125 C          69.2 uA       88.2 uA        60.20 dB      60.36 dB
+fs, 125 C          69.1 uA       88.1 uA        60.26 dB      60.44 dB
+=================  ============  =============  ============  =============
+
+Each crossing ran with slow and fast capacitors, which gave the same figures
+(Crossing study). At sf, 125 C and 1.32 V, ``isink_ua`` was 82.2 uA in X0 and
+is 105.2 uA in X1.
+
+The schematic probe S3 on the sizes of Z1 shows where the current is lost.
+No device of the sink path leaves saturation: with X 100 mV above VBIAS at
+ff, 125 C and 0.9 V, VDS - VDSAT is 0.19 V for the pair, 0.24 V for XM5,
+0.23 V for XMS and 0.16 V for XMN. The pair has no tail, so the step raises
+a unit's current by its large-signal gain only, 2.56 times at 125 C against
+3.34 times at 27 C at the same supply (S3), as the slope of the pair's
+current in moderate inversion falls with temperature. The sink current is
+then the mirror ratio times XM6's current, and XM6 carries the copy less
+XMS: 6.33 - 1.78 = 4.55 uA against 0.82 uA at balance. A larger mirror ratio
+raises the quiescent current in the same proportion, and the quiescent
+current is highest at 1.32 V, where the bias gives the pair 15 % more current
+than at 0.9 V (1.36 against 1.18 uA a unit at ff, 125 C) and XM6's share
+grows by 31 % as the difference of XM5 and XMS. The ratio of 16 left
+``amp_iq`` at 26.9 uA at ff_hot_high, and the sizer predicted 29.6 uA for a
+ratio of 18.
+
+The repair is in the sink path. XM5 copies more of the INN side, and XMS
+takes away all of that copy but a smaller quiescent share of the INP side, so
+that the same quiescent current in XM6 goes with a larger step of its current
+when X rises. ``jinzu size amp`` now tries copies of 4 to 8 fingers (one to
+two sides), quiescent shares of 0.25, 0.2 and 0.15 of a side and every
+mirror ratio from 8 to 24, holds every row with its margin at each corner at
+its own supply, at both supply ends, and at sf and fs 125 C at both supply
+ends, and keeps the candidate with the least quiescent current
+(Amplifier sizing, Method). Run H4 tried candidates on the schematics first.
+
+==========================  ==========  ===========  ==========  ==========  ==========
+Candidate                   isink ff    isink fs     iq ff       gain fs     Note
+                            0.9 V       0.9 V        1.32 V      0.9 V
+==========================  ==========  ===========  ==========  ==========  ==========
+Z1: copy 4, share 0.25, 16  73.2        69.1         26.91       60.26       misses
+bias mirrors at l=8u        72.8        69.0         26.42       60.27       no help
+ratio 18, mirrors l=8u      81.9        77.6         28.67       59.92       misses
+copy 6, share 0.25, 14      90.5        85.3         29.55       60.77       iq close
+copy 8, share 0.25, 11      90.9        85.5         29.28       61.55       iq close
+copy 6, share 0.15, 14      87.5        82.5         26.70       60.95
+copy 6, share 0.15, 16      100.0       94.3         29.04       60.61
+==========================  ==========  ===========  ==========  ==========  ==========
+
+Currents in uA, gain in dB. The bias mirrors at twice their length change
+the quiescent current by 2 % only, so the supply dependence does not come
+from their drain voltages. The sizer chose a copy of 6 fingers, a share of
+0.15 and a ratio of 15, and then XMP of 8 fingers (Amplifier sizing).
+Against the sizes of Z1 the repair costs 91.8 um2 of area (2191.5 to
+2283.3 um2, E2 and E3), 0.74 uA of quiescent current at ff_hot_high (26.91
+to 27.65 uA) and 0.29 uA at tt (23.05 to 23.34 uA), and lowers
+``isource_ua`` at tt from 460.2 to 409.1 uA with the narrower XMP. The phase
+margin rises by about 6 deg at every corner, because XMN's larger gain in the
+feed-forward path moves its zero down. On the present sizes S3 gives XM6
+6.28 uA with the step against 0.79 uA at balance, a step of 7.96 times
+against 5.5 times before.
+
+Offset budget
+~~~~~~~~~~~~~
+
+The pair, load and bias sizes are written by ``jinzu size amp`` from the offset budget,
 gm/ID choices and rows of Amplifier sizing. It kept the offset budget of the
 hand sizes and chose a smaller load, a longer pair unit of about the same
-area, and a sink mirror ratio of 16 in place of 14. The hand sizes below are
+area, and in run Z1 a sink mirror ratio of 16 in place of 14. The hand sizes below are
 those of runs E1 and S1.
 
 The first sizes (pair and XMB5 unit w=4u l=4.8u, load unit w=4u l=2u) gave
@@ -441,18 +584,59 @@ unit's 6 um width. XMP was widened to w=44u so that its current per square
 sits close to the load's (0.633 against 0.654 uA per square at tt, S1),
 which keeps the systematic offset small.
 
+Crossing study
+--------------
+
+Run X1 ran the ``amp`` bench on the extracted netlists at every crossing
+that the ranges allow: ss, ff, sf and fs, at -40 and 125 C, at 0.9 and
+1.32 V, each with the slow and the fast capacitors of the kit. Neither cell
+holds a MIM capacitor, and every pair of runs that differed only in the
+capacitors gave the same figures to the digits printed, so each crossing is
+listed once. Every crossing meets every row of the amplifier that it runs;
+``amp_offset_mismatch`` is taken at tt only and was not run here.
+
+=================  =====  ======  =====  ======  =======  =======  ========  =======
+Crossing           VDD    gain    fc     pm      iq       isink    isource   offset
+=================  =====  ======  =====  ======  =======  =======  ========  =======
+ss, -40 C          0.9    62.82   502    74.1    13.20    155.5    182.7     +0.705
+ss, -40 C          1.32   66.58   635    74.4    23.77    193.9    579.7     -0.093
+ss, 125 C          0.9    60.05   307    73.5    16.14    83.1     136.0     +0.694
+ss, 125 C          1.32   64.44   363    73.7    23.36    100.5    383.6     -0.114
+ff, -40 C          0.9    62.98   554    72.9    18.83    175.8    253.7     +0.139
+ff, -40 C          1.32   66.82   682    73.3    29.83    213.5    643.9     -0.326
+ff, 125 C          0.9    60.62   336    72.2    20.39    93.6     187.8     -0.165
+ff, 125 C          1.32   64.84   391    72.9    27.65    110.6    446.9     -0.650
+sf, -40 C          0.9    62.86   532    73.8    16.21    165.4    234.8     +0.355
+sf, -40 C          1.32   66.66   658    74.0    27.01    202.9    627.2     -0.237
+sf, 125 C          0.9    60.36   323    73.3    18.36    88.2     174.2     +0.227
+sf, 125 C          1.32   64.61   376    73.5    25.59    105.2    430.9     -0.391
+fs, -40 C          0.9    62.89   521    73.3    15.63    165.2    199.4     +0.422
+fs, -40 C          1.32   66.75   655    73.6    26.41    203.7    595.6     -0.198
+fs, 125 C          0.9    60.44   320    72.5    18.07    88.1     148.2     +0.384
+fs, 125 C          1.32   64.81   377    73.0    25.34    105.5    399.4     -0.256
+=================  =====  ======  =====  ======  =======  =======  ========  =======
+
+Units as in Results. ``vout_low_mv`` is at most 1.90 mV, ``vout_high_drop_mv`` at most
+2.31 mV and ``reset_mv`` at most 0.337 mV over all crossings. The thinnest
+figures are at 125 C and 0.9 V: the gain at ss, 0.05 dB above 60 dB, and
+``isink_ua`` at ss, 83.1 uA against 80 uA. The sizer holds sf and fs at
+125 C but has no table for ss at 125 C, so this crossing is found only here.
+The figures of X0 on the sizes before the repair are under Sizing history.
+
 Limitations
 -----------
 
 The quiescent current is set by a difference of two mirror currents, so it
 is 1.8 times the ideal ratios on the earlier sizes and sensitive to mismatch
-of XM5, XMS and XM6. Run E2 leaves 3.1 uA of margin to 30 uA at ff_hot_high,
-and no mismatch run of ``iq_ua`` at ff_hot_high has been made on the present
-sizes.
+of XM5, XMS and XM6. With the quiescent share of 0.15 it is a difference of
+two larger currents than before. Run E3 leaves 2.35 uA of margin to 30 uA at
+ff_hot_high and 1.32 V, and the largest of 100 mismatch samples there is
+29.71 uA (M3). The row holds the nominal devices only.
 
-``isink_ua`` at ff_hot_high is 86.2 uA against its limit of 80 uA (E2), the
-closest of the drive figures. At 125 C and 0.9 V the sizer predicts 73.5 uA
-at ff (Amplifier sizing, Supply ends), below the limit.
+The gain at ss, 125 C and 0.9 V is 0.05 dB above its row (X1) and
+``isink_ua`` there 3.1 uA above, the thinnest margins of the amplifier. The
+first-stage gain falls with temperature and supply, and no margin on the gain
+is held by the sizer.
 
 The offset at ff_hot_high is set mostly by the leakage of XMR1 into CMP,
 which the hand calculation reads from S1 rather than deriving.

@@ -24,7 +24,7 @@ First pass
      - Full-span step into 100 pF. The summing node was reset for half of every cycle and a class-A output stage slewed at 10 uA, so settling took 4.9 to 7.75 us.
      - fatal
      - Two adder banks take turns, so the loop is always closed. The output stage is class AB with at least 80 uA each way. C4 is about 10 pF.
-     - existing: ``amp`` rows ``amp_isink`` and ``amp_isource`` on ``bbg_amp``; ``bbg_adder`` with two banks, and the adder loop study with stand-ins for CP1 and M5, in which the banks take turns on X (Adder sizing, Loop study); planned: ``step`` at every corner
+     - existing: ``amp`` rows ``amp_isink`` and ``amp_isource`` on ``bbg_amp``, held at 0.9, 1.2 and 1.32 V at every corner, and the amplifier's crossing study, where ``amp_isink`` is at least 83.1 uA (Amplifier and bias, Crossing study); ``bbg_adder`` with two banks, and the adder loop study with stand-ins for CP1 and M5, in which the banks take turns on X (Adder sizing, Loop study); planned: ``step`` at every corner
    * - 3
      - Step from -16 to +15, or reset from -16, at 1.32 V. M5 closed at VPW = -0.4 V and saw VGS = 1.72 V, and the output NMOS drain was forward-biased by 0.4 V.
      - serious
@@ -39,7 +39,7 @@ First pass
      - Monte Carlo at code -16. The amplifier integrated its own offset while X was reset, and with sigma(Vos) = 2 mV the 3 sigma error reached 35 to 48 mV.
      - serious
      - The alternating banks remove the reset of X. The input pair is sized for sigma(Vos) of 1 mV at most.
-     - existing: ``amp_offset_mismatch`` on ``bbg_amp`` (0.797 mV), ``jinzu mismatch amp`` (prediction within 30 % of the Monte Carlo at tt, ss and ff; 3 sigma at VPW of 9.0 to 13.4 mV with the INN load on X, past the 9 mV budget, listed); the error stack of ``jinzu size adder`` at the sized noise gain of 4.09 to 4.41 (Adder sizing, Error at the ends); planned: ``error_mc_lowest``, ``error_mc_highest``
+     - existing: ``amp_offset_mismatch`` on ``bbg_amp`` at 0.9, 1.2 and 1.32 V (sigma 0.733 to 0.742 mV over 100 samples at tt, run E3 of Amplifier and bias), ``jinzu mismatch amp`` (prediction within 30 % of the Monte Carlo at tt, ss and ff; 3 sigma at VPW of 9.0 to 13.4 mV with the INN load on X, past the 9 mV budget, listed); the error stack of ``jinzu size adder`` at the sized noise gain of 4.09 to 4.41 (Adder sizing, Error at the ends); planned: ``error_mc_lowest``, ``error_mc_highest``
    * - 6
      - Code -16 with C3 drawn over transistors. Node F on C3's Metal5 plate gave Cp_F of 5 % and about 20 mV of gain error.
      - serious
@@ -49,7 +49,7 @@ First pass
      - Step at ff_hot_high. Settling needs an output stage gm of at least 0.25 mS, 12 uA at 125 C for the small-signal part alone.
      - serious
      - The amplifier is budgeted at 30 uA with a class-AB output stage.
-     - existing: ``amp`` rows ``amp_iq``, ``amp_crossover`` and ``amp_phase_margin`` on ``bbg_amp``; planned: ``supply``, ``step``
+     - existing: ``amp`` rows ``amp_iq``, ``amp_crossover`` and ``amp_phase_margin`` on ``bbg_amp``, held at 0.9, 1.2 and 1.32 V at every corner; planned: ``supply``, ``step``
    * - 8
      - CI on a 2-core machine. The first table needed 124 of 120 core-minutes before DRC, LVS and extraction, at 34 core-seconds per simulated microsecond.
      - fatal
@@ -59,7 +59,7 @@ First pass
      - Overshoot at -40 C with fast capacitors, where the loop's gain-bandwidth peaks. No CI corner has that crossing.
      - serious
      - A crossing study outside CI at sf, fs, ss and ff, both temperatures, both supplies and both capacitor corners.
-     - planned: crossing study report
+     - existing: the crossing studies of ``bbg_clkgen`` and of ``bbg_amp`` with ``bbg_bias`` (every crossing met on the extracted netlists); planned: the generator's crossing study
    * - 10
      - Reverse bias at ss -40 C and 0.9 V. CF's VSS switch, driven from VDDAUX = 0.5 V, settled to -2.9 mV in 380 ns.
      - serious
@@ -69,7 +69,7 @@ First pass
      - Code 0 in forward bias. The output stage rails at VSS, and the crossover step depends on the pull-down's residual.
      - note
      - The pull-down must hold VPW within 5 mV of VSS against the 1 uA load.
-     - existing: ``amp`` row ``amp_vout_low`` on ``bbg_amp``; planned: ``crossover``
+     - existing: ``amp`` row ``amp_vout_low`` on ``bbg_amp``; the adder loop study, whose crossover step of 2.164 and 2.297 LSB at tt and ff_hot_high comes from the output stage working in its linear region near either rail (Adder sizing, Loop study, runs L3 and P1); planned: ``crossover``
 
 Second pass
 -----------

@@ -91,6 +91,8 @@ M1    ``jinzu mismatch amp --samples 100,30,30 --jobs 4`` on the schematics,
 M2    the same with ``--netlists build/signoff/bbg/netlists``, the extracted
       netlists of the present layouts from ``signoff run signoff/bbg.toml
       --only drc,lvs,pex``
+M4    M1's command on the schematics of the present sizes (run Z2 of
+      Amplifier sizing), after the repair of the sink current
 M3    one ``sg13_lv_nmos`` w=5.2u l=8.3u at VGS = 0.42 V and one
       ``sg13_lv_pmos`` w=4.8u l=3.2u at VSG = 0.55 V, both at 0.6 V of drain
       voltage, 200 seeds of ``mos_tt_mismatch`` at 27 C
@@ -104,6 +106,14 @@ tt       100      0.746          0.821            -9.2 %   0.797            -6.4
 ss       30       0.761          0.880            -13.6 %  0.704            +8.1 %
 ff       30       0.772          0.966            -20.1 %  0.752            +2.5 %
 =======  =======  =============  ===============  =======  ===============  =======
+
+M1 and M2 ran on the sizes of run Z1, before XM5, XMS, XMN and XMP were
+re-sized for the sink current at hot, low supply (Amplifier and bias, Sizing
+history). On the present sizes, M4 predicts 0.735, 0.741 and 0.764 mV at tt,
+ss and ff against 0.811, 0.857 and 0.958 mV simulated on the schematics,
+errors of -9.3, -13.5 and -20.2 %, with means of -0.13, +0.77 and -0.59 mV;
+3 sigma at VPW is at most 10.1, 10.6 and 12.0 mV for the sized unit at its
+capacitor corners.
 
 The error is the predicted over the simulated sigma less one. Every corner is
 within 30 % on both netlists, so no corner is listed as a miss. The schematic

@@ -239,6 +239,17 @@ minutes, or a little over 2 minutes on two cores. The float32 arrays compress
 only to 76 to 85 % of their size, because the low bits of every value differ.
 Each file holds about 1.33 million bias points in G2.
 
+The amplifier's sizer also holds its rows at the crossings sf and fs at
+125 C (Amplifier sizing), so ``make tables`` now builds both devices at those
+two as well, five corners in all. Run G3 built the two new corners with
+``python3 -m jinzu lut DEVICE --L 0.13:12 --corners sf@125,fs@125 --jobs 1``
+for each device, the two commands side by side with eight other ngspice runs
+on the machine: 2,665,260 table points per device in 101.4 core-s (NMOS) and
+96.0 core-s (PMOS) of ngspice, 26,280 and 27,757 points per core-second, and
+133.1 and 126.9 s of wall time. The four files take 40.69 and 40.72 MB (NMOS)
+and 44.92 and 44.97 MB (PMOS). By the rate of G2, the five corners of both
+devices take about 6.6 core-minutes.
+
 Test tables
 -----------
 

@@ -130,7 +130,8 @@ def read_limits(path):
     if not found:
         raise SizingError(f"{path} and its includes list no [[corner]]")
 
-    plain = [row for row in rows if not row.get("stretch") and "at" not in row]
+    # stretch rows gate nothing; a row held over more supplies or temperatures keeps its limits
+    plain = [row for row in rows if not row.get("stretch")]
 
     def bound(figure, key, samples=False):
         values = [row[key] for row in plain if row.get("figure") == figure and key in row

@@ -15,6 +15,7 @@ PMOS = "sg13_lv_pmos"
 GRID = 0.1
 SUPPLY_ROW = "jinzu:size_amp:supply_ends"
 SATURATION_MARGIN = 0.05
+COPY_FINGERS_PER_SIDE = 4
 
 
 class SizingError(ValueError):
@@ -104,6 +105,8 @@ class Corner:
 
     def __init__(self, folder, name, process, temp, vdd):
         self.name, self.process, self.temp, self.vdd = name, process, temp, vdd
+        # table points by device and bias: the units of a side and the repeated solves ask for the same ones
+        self.memo = {}
         try:
             self.tables = {model: load(folder, model, process, temp) for model in (NMOS, PMOS)}
         except (OSError, ValueError) as error:
@@ -112,11 +115,14 @@ class Corner:
 
     def at(self, size, vgs, vds):
         """A device's point; dvt raises the threshold magnitude and beta scales the current factor."""
-        table = self.tables[size.model]
-        try:
-            p = table.point(l=size.l, w=size.finger, vgs=vgs - size.dvt, vds=vds, vsb=0.0)
-        except OutOfTable as error:
-            raise SizingError(f"{self.name} at {self.vdd} V: {error}") from error
+        key = (size.model, size.l, size.finger, vgs - size.dvt, vds)
+        p = self.memo.get(key)
+        if p is None:
+            try:
+                p = self.tables[size.model].point(l=size.l, w=size.finger, vgs=vgs - size.dvt, vds=vds, vsb=0.0)
+            except OutOfTable as error:
+                raise SizingError(f"{self.name} at {self.vdd} V: {error}") from error
+            self.memo[key] = p
         scale = size.w * size.beta
         return Point(vgs, vds, p["id"] * scale, p["gm"] * scale, p["gds"] * scale, p["cgg"] * size.w, p["vdsat"])
 
@@ -231,13 +237,9 @@ def size(amp, corners):
         sizes[("amp", name)] = load_unit
     sizes[("bias", "XMB5")] = unit
 
-    # copy of the inn side and the part of the inp side it is reduced by
-    units = pair["units"]
-    copy = amp["copy"]
-    sizes[("amp", "XM5")] = Size(PMOS, snap(units * load_unit.w), load_unit.l, copy["fingers"])
-    fraction = amp["sink"]["fraction"] * units
-    fingers = math.ceil(fraction)
-    sizes[("amp", "XMS")] = Size(NMOS, snap(fingers * unit.w), snap(unit.l * fingers / fraction), fingers)
+    # copy of the inn side and the part of the inp side it is reduced by, at the least copy; size_output
+    # searches the others
+    set_copy(sizes, amp, min(amp["copy"]["fingers"]), max(amp["sink"]["quiescent"]))
 
     # bias mirrors
     mirror = amp["mirror"]
@@ -249,6 +251,20 @@ def size(amp, corners):
     diode = amp["diode"]
     sizes[("amp", "XM6")] = Size(NMOS, diode["w"], diode["l"])
     return Design(sizes, notes)
+
+
+def set_copy(sizes, amp, fingers, share):
+    """XM5 copies fingers / 4 of the inn side in fingers of half a load unit, and XMS takes away the same
+    part of the inp side less the quiescent share, so that the diode keeps that share at balance."""
+    units = amp["pair"]["units"]
+    unit, load_unit = sizes[("amp", "XM1A")], sizes[("amp", "XM3A")]
+    copy = fingers / COPY_FINGERS_PER_SIDE
+    sizes[("amp", "XM5")] = Size(PMOS, snap(copy * units * load_unit.w), load_unit.l, fingers)
+    fraction = (copy - share) * units
+    if fraction <= 0:
+        raise SizingError(f"a copy of {fingers} fingers leaves XMS nothing to take away")
+    count = math.ceil(fraction)
+    sizes[("amp", "XMS")] = Size(NMOS, snap(count * unit.w), snap(unit.l * count / fraction), count)
 
 
 # operating point of the bench's closed loop, read from the tables
@@ -301,9 +317,14 @@ def amp_point(corner, sizes, amp, vdd, vbias, vx, vamp):
 
     vd1 = root(lambda v: side(INN_SIDE, vx, v) - side(DIODE_SIDE, vdd - v, vdd - v), LOW, top, "D1")
 
+    # the reset switches are off but leak: XMR1 from VDD into CMP and XMR2 from D5 to VSS, with their gates
+    # at their sources (the sizing tests' schematics may hold no reset switches)
+    def leak(name, vds):
+        return corner.current(s(name), 0.0, vds) if ("amp", name) in sizes else 0.0
+
     def d5(v):
         return (corner.current(s("XM5"), vdd - vd1, vdd - v) - corner.current(s("XMS"), vbias, v)
-                - corner.current(s("XM6"), v, v))
+                - corner.current(s("XM6"), v, v) - leak("XMR2", v))
     if d5(LOW) < 0:
         vd5 = LOW
         clamped.append("D5")
@@ -311,7 +332,7 @@ def amp_point(corner, sizes, amp, vdd, vbias, vx, vamp):
         vd5 = root(d5, LOW, top, "D5")
 
     def cmp(v):
-        return side(INP_SIDE, vbias, v) - side(OUTPUT_SIDE, vdd - vd1, vdd - v)
+        return side(INP_SIDE, vbias, v) - side(OUTPUT_SIDE, vdd - vd1, vdd - v) - leak("XMR1", vdd - v)
     if cmp(LOW) > 0:
         vcmp = LOW
         clamped.append("CMP")
@@ -386,37 +407,141 @@ def drive(corner, sizes, amp, vdd):
     return {"isink_ua": isink * 1e6, "isource_ua": isource * 1e6}, sink.clamped + source.clamped
 
 
-# output stage: the sink mirror ratio from the drive rows, XMP at the load's current per square
+# output stage: the copy and the sink mirror ratio from the rows over the supply range, XMP at the load's
+# current per square
 
-def size_output(design, amp, corners, rows):
+def points_of(corners, amp, crossings=()):
+    """Every (name, corner, vdd, margined) that the rows must hold: each corner at its own supply and at both
+    ends of the range, and each crossing at both ends; a crossing given with margin = false is held at the
+    rows' own limits, every other point with the design margins."""
+    points = [(corner.name, corner, corner.vdd, True) for corner in corners]
+    for corner in corners:
+        for vdd in amp["vdd"]:
+            probe = corner.with_supply(vdd)
+            points.append((probe.name, probe, vdd, True))
+    for corner in crossings:
+        for vdd in amp["vdd"]:
+            probe = corner.with_supply(vdd)
+            points.append((probe.name, probe, vdd, getattr(corner, "margined", True)))
+    return points
+
+
+def evaluate(sizes, amp, points, rows=None, margins=None):
+    """Predicted figures at every point, and the drive cases that left the tables' range. With rows, the
+    evaluation stops at the first point that misses one, and returns what it has with that point's misses;
+    the margins apply at the points that carry them."""
+    results, clamps = {}, []
+    for name, corner, vdd, margined in points:
+        at, clamped = drive(corner, sizes, amp, vdd)
+        results[name] = {**figures(operate(corner, sizes, amp, vdd), amp), **at}
+        clamps += [(name, node) for node in clamped]
+        if rows is not None:
+            misses = row_misses({name: results[name]}, rows, (margins or {}) if margined else {})
+            if misses:
+                return results, clamps, misses
+    return results, clamps, []
+
+
+def size_output(design, amp, corners, rows, crossings=()):
+    """For each quiescent share and copy, the least sink mirror ratio that meets every row but the offset with
+    its margin at every point, then XMP centred for the offset (center); of the pairs that then meet every row,
+    the one with the least quiescent current at its worst point. The quiescent current only grows with the
+    ratio, so a ratio that misses amp_iq ends the search of its share and copy."""
     sizes = design.sizes
     output = amp["output"]
     diode = sizes[("amp", "XM6")]
     load_unit = sizes[("amp", "XM3A")]
     nominal = corners[0]
-    tried = []
-    for ratio in range(output["ratio_min"], output["ratio_max"] + 1, output["ratio_step"]):
-        w_n = snap(ratio * diode.w)
-        sizes[("amp", "XMN")] = Size(NMOS, w_n, output["l"], max(1, round(w_n / output["nmos_finger"])))
-        if ("amp", "XMP") not in sizes:
-            sizes[("amp", "XMP")] = Size(PMOS, output["pmos_finger"] * 4, output["l"], 4)
-        for _ in range(3):
-            operation = operate(nominal, sizes, amp, nominal.vdd)
-            load = operation.points["bbg_amp.XM3A"]
-            per_square = load.id / (load_unit.w / load_unit.l)
-            squares = operation.points["bbg_amp.XMP"].id / per_square
-            fingers = max(1, round(squares * output["l"] / output["pmos_finger"]))
-            sizes[("amp", "XMP")] = Size(PMOS, snap(fingers * output["pmos_finger"]), output["l"], fingers)
-        results = {corner.name: {**figures(operate(corner, sizes, amp, corner.vdd), amp),
-                                 **drive(corner, sizes, amp, corner.vdd)[0]} for corner in corners}
-        misses = row_misses(results, rows, amp["margin"])
-        tried.append((ratio, misses))
+    points = points_of(corners, amp, crossings)
+    iq_row = rows["iq_ua"][2]
+    # XMP, which sets the systematic offset, is chosen after the ratio, so the ratio search leaves the offset out
+    search_rows = {figure: row for figure, row in rows.items() if figure != "offset_mv"}
+    tried, candidates = [], []
+    for share in amp["sink"]["quiescent"]:
+        for fingers in amp["copy"]["fingers"]:
+            set_copy(sizes, amp, fingers, share)
+            for ratio in range(output["ratio_min"], output["ratio_max"] + 1, output["ratio_step"]):
+                w_n = snap(ratio * diode.w)
+                sizes[("amp", "XMN")] = Size(NMOS, w_n, output["l"], max(1, round(w_n / output["nmos_finger"])))
+                if ("amp", "XMP") not in sizes:
+                    sizes[("amp", "XMP")] = Size(PMOS, output["pmos_finger"] * 4, output["l"], 4)
+                for _ in range(3):
+                    operation = operate(nominal, sizes, amp, nominal.vdd)
+                    load = operation.points["bbg_amp.XM3A"]
+                    per_square = load.id / (load_unit.w / load_unit.l)
+                    squares = operation.points["bbg_amp.XMP"].id / per_square
+                    count = max(1, round(squares * output["l"] / output["pmos_finger"]))
+                    sizes[("amp", "XMP")] = Size(PMOS, snap(count * output["pmos_finger"]), output["l"], count)
+                _, _, misses = evaluate(sizes, amp, points, search_rows, amp["margin"])
+                if misses:
+                    tried.append((share, fingers, ratio, misses[0]))
+                    if any(line.startswith(iq_row + " ") for line in misses):
+                        break
+                    continue
+                centred = center(sizes, amp, points, rows)
+                if centred is None:
+                    tried.append((share, fingers, ratio, f"no XMP within {output['center']} fingers meets every row"))
+                    break
+                start, count, results, clamps = centred
+                worst_iq = max(values["iq_ua"] for values in results.values())
+                tried.append((share, fingers, ratio, f"meets every row with XMP of {count} fingers, iq at most "
+                                                    f"{worst_iq:.2f} uA"))
+                candidates.append((fingers, ratio, copy.deepcopy(sizes), worst_iq, results, clamps, share, start))
+                break
+    if not candidates:
+        lines = "; ".join(f"share {q}, copy {f}, ratio {r}: {m}" for q, f, r, m in tried)
+        raise SizingError(f"no copy, share and sink mirror ratio meet the amplifier's rows: {lines}")
+    fingers, ratio, best, worst_iq, results, clamps, share, start = least_quiescent(candidates)
+    sizes.clear()
+    sizes.update(best)
+    for q, f, r, state in tried:
+        design.notes.append(f"share {q}, copy {f} fingers, sink mirror ratio {r}: {state}")
+    offsets = ", ".join(f"{name} {results[name]['offset_mv']:+.3f}" for name, _, _, margined in points if margined)
+    design.notes.append(f"chosen: quiescent share {share}, copy {fingers} fingers, sink mirror ratio {ratio} and "
+                        f"XMP of {sizes[('amp', 'XMP')].ng} fingers (from {start} at the load's current per "
+                        f"square), the least quiescent current ({worst_iq:.2f} uA) of the {len(candidates)} that "
+                        f"meet every row at {len(points)} points, with the margin {amp['margin']} wherever a point "
+                        f"carries it; systematic offset {offsets} mV")
+    for name, node in sorted(set(clamps)):
+        design.notes.append(f"{name}: {node} held at the tables' first drain voltage of {LOW * 1e3:.1f} mV in a "
+                            f"drive case")
+    return results
+
+
+def center(sizes, amp, points, rows):
+    """XMP moved by up to output.center fingers from its count at the load's current per square, to the count
+    whose largest systematic offset over the corners and their supply ends is least, among the counts that
+    meet every row; (start count, count, results, clamps), or None when no count does. XMP is left at the
+    chosen count."""
+    output = amp["output"]
+    names = [name for name, _, _, margined in points if margined]
+    start = sizes[("amp", "XMP")].ng
+    passing = {}
+    for count in range(max(1, start - output["center"]), start + output["center"] + 1):
+        sizes[("amp", "XMP")] = Size(PMOS, snap(count * output["pmos_finger"]), output["l"], count)
+        found, found_clamps, misses = evaluate(sizes, amp, points, rows, amp["margin"])
         if not misses:
-            design.notes.append(f"sink mirror ratio {ratio}: the first from {output['ratio_min']} that meets every "
-                                f"row with the margin {amp['margin']} at the spec's corners")
-            return results
-    lines = "; ".join(f"ratio {ratio}: {', '.join(misses)}" for ratio, misses in tried)
-    raise SizingError(f"no sink mirror ratio meets the amplifier's rows: {lines}")
+            passing[count] = (found, found_clamps)
+    if not passing:
+        sizes[("amp", "XMP")] = Size(PMOS, snap(start * output["pmos_finger"]), output["l"], start)
+        return None
+    count = least_offset({count: found for count, (found, _) in passing.items()}, names)
+    sizes[("amp", "XMP")] = Size(PMOS, snap(count * output["pmos_finger"]), output["l"], count)
+    return (start, count) + passing[count]
+
+
+def least_offset(by_count, names):
+    """The finger count whose largest |offset| over the named points is least; on a tie, the fewer fingers."""
+    if not by_count:
+        raise SizingError("no XMP finger count to choose from")
+    return min(by_count, key=lambda count: (max(abs(by_count[count][name]["offset_mv"]) for name in names), count))
+
+
+def least_quiescent(candidates):
+    """The candidate (fingers, ratio, sizes, worst iq, ...) with the least worst iq; on a tie, the smaller copy."""
+    if not candidates:
+        raise SizingError("no candidate to choose from")
+    return min(candidates, key=lambda candidate: (candidate[3], candidate[0]))
 
 
 def row_misses(results, rows, margins):
@@ -527,18 +652,14 @@ def run(args):
             if not name.startswith(("XMI", "XMR")):
                 raise SizingError(f"{paths['amp']}: {name} is neither sized nor a reset switch")
             design.sizes[("amp", name)] = other
-        results = size_output(design, amp, corners, rows)
-
-        # the supply range at every corner's process and temperature
-        ends = {}
-        for corner in corners:
-            for vdd in amp["vdd"]:
-                probe = corner.with_supply(vdd)
-                figures_at, clamped = drive(probe, design.sizes, amp, vdd)
-                ends[probe.name] = {**figures(operate(probe, design.sizes, amp, vdd), amp), **figures_at}
-                if clamped:
-                    design.notes.append(f"{probe.name}: {' and '.join(sorted(set(clamped)))} held at the tables' "
-                                        f"first drain voltage of {LOW * 1e3:.1f} mV in a drive case")
+        crossings = []
+        for entry in amp.get("crossing", []):
+            crossing = Corner(folder, entry["name"], entry["process"], entry["temp"], amp["vdd"][0])
+            crossing.margined = bool(entry.get("margin", True))
+            crossings.append(crossing)
+        evaluated = size_output(design, amp, corners, rows, crossings)
+        results = {corner.name: evaluated[corner.name] for corner in corners}
+        ends = {name: values for name, values in evaluated.items() if name not in results}
         unmet = row_misses(ends, rows, {})
         loaded = [name for name, values in {**results, **ends}.items() if values["cx_pf"] > amp["cx_max"] * 1e12]
         if loaded:

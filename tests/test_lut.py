@@ -389,3 +389,26 @@ def test_study_reports_short_lengths_apart():
     assert "+5.00 % at l=0.29" in lines[1]
     heading = len(study.NAMES) + 1
     assert "l >= 0.3" in lines[heading] and "+2.00 % at l=0.3" in lines[heading + 1]
+
+
+# the lookup reads only the two gate voltages round vgs; the whole-axis path is the second calculation
+@pytest.mark.parametrize("device", DEVICES)
+def test_point_equals_the_whole_gate_axis_path(tables, device):
+    table = tables[device]
+    rng = np.random.default_rng(7)
+    for _ in range(200):
+        args = dict(l=float(rng.uniform(0.5, 2.0)), w=float(rng.uniform(1.0, 4.0)), vgs=float(rng.uniform(0, 1.65)),
+                    vds=float(rng.uniform(0.025, 1.65)), vsb=float(rng.uniform(-0.4, 0.4)))
+        short, whole = table.point(**args), table.point_by_profile(**args)
+        for name in QUANTITIES:
+            assert short[name] == pytest.approx(whole[name], rel=1e-12, abs=1e-30), (name, args)
+    # both ends of the gate axis
+    for vgs in (0.0, 1.65):
+        assert table.point(1.0, 2.0, vgs, 0.6)["id"] == pytest.approx(table.point_by_profile(1.0, 2.0, vgs, 0.6)["id"])
+
+
+def test_point_off_the_gate_axis_fails(tables):
+    with pytest.raises(OutOfTable):
+        tables["sg13_lv_nmos"].point(1.0, 2.0, 1.9, 0.6)
+    with pytest.raises(OutOfTable):
+        tables["sg13_lv_nmos"].point(1.0, 2.0, float("nan"), 0.6)

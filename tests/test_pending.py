@@ -30,4 +30,4 @@ def test_missing_or_garbled_file_fails(tmp_path, content):
 
 
 def test_project_file_is_readable():
-    assert "jinzu:size_amp:supply_ends" in pending.read("signoff/pending")
+    assert "jinzu:study:adder_loop" in pending.read("signoff/pending")

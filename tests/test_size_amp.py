@@ -52,6 +52,7 @@ def square_corner(name="tt", vdd=1.2):
     corner = size_amp.Corner.__new__(size_amp.Corner)
     corner.name, corner.process, corner.temp, corner.vdd = name, "tt", 27, vdd
     corner.tables = {model: SquareLaw(model) for model in VT}
+    corner.memo = {}
     return corner
 
 
@@ -74,12 +75,62 @@ def test_pair_unit_has_the_area_and_gm_id_asked_for():
     assert unit.w / unit.l == pytest.approx(ratio, rel=0.04)
 
 
-def test_sink_device_is_the_fraction_of_a_side():
+def test_sink_device_is_the_copy_less_the_quiescent_share():
     amp = spec()
     design = size_amp.size(amp, [square_corner()])
     unit, sink = design.sizes[("amp", "XM1A")], design.sizes[("amp", "XMS")]
-    assert (sink.w / sink.l) / (unit.w / unit.l) == pytest.approx(amp["sink"]["fraction"] * amp["pair"]["units"],
-                                                                rel=0.02)
+    # the least copy is one side (4 fingers), so XMS is 1 - 0.25 of a side, 1.5 pair units
+    assert min(amp["copy"]["fingers"]) == 4 and max(amp["sink"]["quiescent"]) == 0.25
+    assert (sink.w / sink.l) / (unit.w / unit.l) == pytest.approx(1.5, rel=0.02)
+
+
+def test_a_larger_copy_widens_xm5_and_xms_by_hand():
+    amp = spec()
+    design = size_amp.size(amp, [square_corner()])
+    size_amp.set_copy(design.sizes, amp, 6, 0.25)
+    unit, load = design.sizes[("amp", "XM1A")], design.sizes[("amp", "XM3A")]
+    copy, sink = design.sizes[("amp", "XM5")], design.sizes[("amp", "XMS")]
+    # six fingers copy 1.5 sides: three load units wide at the load's length, in six fingers
+    assert copy.w == pytest.approx(3 * load.w, abs=0.1) and copy.l == load.l and copy.ng == 6
+    # XMS takes away 1.5 - 0.25 of the inp side, 2.5 pair units, in three fingers of the unit's width
+    assert sink.ng == 3 and sink.w == pytest.approx(3 * unit.w, abs=0.1)
+    assert (sink.w / sink.l) / (unit.w / unit.l) == pytest.approx(2.5, rel=0.02)
+
+
+def test_a_copy_no_larger_than_the_quiescent_share_fails():
+    amp = spec()
+    design = size_amp.size(amp, [square_corner()])
+    with pytest.raises(size_amp.SizingError, match="nothing to take away"):
+        size_amp.set_copy(design.sizes, amp, 1, 0.25)
+
+
+def test_least_quiescent_candidate_in_either_order():
+    low, high = (6, 16, {}, 24.5), (4, 18, {}, 26.0)
+    assert size_amp.least_quiescent([low, high])[0] == 6
+    assert size_amp.least_quiescent([high, low])[0] == 6
+    # on equal current the smaller copy wins, in either order
+    tie = (5, 20, {}, 24.5)
+    assert size_amp.least_quiescent([low, tie])[0] == 5
+    assert size_amp.least_quiescent([tie, low])[0] == 5
+
+
+def test_no_candidate_fails():
+    with pytest.raises(size_amp.SizingError, match="no candidate"):
+        size_amp.least_quiescent([])
+
+
+def test_rows_are_held_at_both_supply_ends_of_corners_and_crossings():
+    amp = spec()
+    corners = [square_corner("tt", 1.2), square_corner("ss", 0.9)]
+    crossing = square_corner("fs125", 0.9)
+    limits_only = square_corner("ff-40", 0.9)
+    limits_only.margined = False
+    points = size_amp.points_of(corners, amp, [crossing, limits_only])
+    assert [name for name, _, _, _ in points] == ["tt", "ss", "tt@0.9V", "tt@1.32V", "ss@0.9V", "ss@1.32V",
+                                                   "fs125@0.9V", "fs125@1.32V", "ff-40@0.9V", "ff-40@1.32V"]
+    # the design margins apply everywhere but at a crossing given without them
+    assert [margined for _, _, _, margined in points] == [True] * 8 + [False] * 2
+    assert [vdd for _, _, vdd, _ in points] == [1.2, 0.9, 0.9, 1.32, 0.9, 1.32, 0.9, 1.32, 0.9, 1.32]
 
 
 def test_bias_point_carries_ibias_on_the_square_law():
@@ -221,3 +272,44 @@ def test_unit_too_large_for_the_table_fails():
     corner = square_corner()
     with pytest.raises(size_amp.SizingError, match="no solution"):
         size_amp.size_by_area(corner, "sg13_lv_nmos", 16.0, 1e-6, 900.0, 0.6, 8.0)
+
+
+def test_least_offset_count_in_either_order():
+    names = ["tt", "tt@0.9V", "tt@1.32V"]
+    wide = {"tt": {"offset_mv": -0.2}, "tt@0.9V": {"offset_mv": 0.3}, "tt@1.32V": {"offset_mv": -0.31}}
+    narrow = {"tt": {"offset_mv": 0.05}, "tt@0.9V": {"offset_mv": 0.57}, "tt@1.32V": {"offset_mv": -0.07}}
+    assert size_amp.least_offset({10: wide, 9: narrow}, names) == 10
+    assert size_amp.least_offset({9: narrow, 10: wide}, names) == 10
+    # the largest magnitude counts, whatever its sign, and a tie goes to fewer fingers
+    mirrored = {name: {"offset_mv": -value["offset_mv"]} for name, value in wide.items()}
+    assert size_amp.least_offset({11: wide, 10: mirrored}, names) == 10
+    assert size_amp.least_offset({10: mirrored, 11: wide}, names) == 10
+
+
+def test_least_offset_without_counts_fails():
+    with pytest.raises(size_amp.SizingError, match="no XMP finger count"):
+        size_amp.least_offset({}, ["tt"])
+
+
+def test_least_offset_with_a_point_missing_fails():
+    with pytest.raises(KeyError):
+        size_amp.least_offset({9: {"tt": {"offset_mv": 0.1}}}, ["tt", "tt@0.9V"])
+
+
+def test_reset_switch_leakage_lifts_cmp_and_lowers_d5():
+    amp = spec()
+    corner = square_corner()
+    design = size_amp.size(amp, [corner])
+    sizes = design.sizes
+    sizes[("amp", "XMN")] = size_amp.Size("sg13_lv_nmos", 16.0, 2.0, 8)
+    sizes[("amp", "XMP")] = size_amp.Size("sg13_lv_pmos", 36.0, 2.0, 9)
+    vbias, _, _ = size_amp.bias_point(corner, sizes, 1.2, 1e-6)
+    without, _, _ = size_amp.amp_point(corner, sizes, amp, 1.2, vbias, vbias, 0.6)
+    # wide, short switches, so that their leakage on the square-law table is large enough to see
+    sizes[("amp", "XMR1")] = size_amp.Size("sg13_lv_pmos", 8.0, 0.13)
+    sizes[("amp", "XMR2")] = size_amp.Size("sg13_lv_nmos", 8.0, 0.13)
+    with_leak, _, _ = size_amp.amp_point(corner, sizes, amp, 1.2, vbias, vbias, 0.6)
+    # XMR1 charges CMP from VDD and XMR2 drains D5, so CMP rises and D5 falls
+    assert with_leak["CMP"] > without["CMP"]
+    assert with_leak["D5"] < without["D5"]
+    assert with_leak["D1"] == without["D1"]

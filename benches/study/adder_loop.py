@@ -2,7 +2,6 @@
 import argparse
 import json
 import math
-import math
 import os
 import re
 import shutil

@@ -198,6 +198,21 @@ class Table:
         return curves
 
     def point(self, l, w, vgs, vds, vsb=0.0):
+        # the same interpolation as profile() followed by a pick on the gate axis, on the two gate voltages
+        # that bracket vgs only
+        places = [bracket(self.lengths, l, "l", logarithmic=True), bracket(self.widths, w, "w", logarithmic=True),
+                  bracket(self.vsb, vsb, "vsb"), bracket(self.vds, vds, "vds")]
+        gate, gate_weight = bracket(self.vgs, vgs, "vgs")
+        corner = tuple(slice(index, index + 2) for index, _ in places) + (slice(gate, gate + 2),)
+        block = np.stack([forward(name, self.data[name][corner].astype(float)) for name in QUANTITIES])
+        for weight in [weight for _, weight in places] + [gate_weight]:
+            # interpolation along the first axis after the quantities', as blend() does
+            block = block[:, 0] if block.shape[1] == 1 or weight == 0.0 else \
+                (1.0 - weight) * block[:, 0] + weight * block[:, 1]
+        return derive({name: float(backward(name, value)) for name, value in zip(QUANTITIES, block)})
+
+    def point_by_profile(self, l, w, vgs, vds, vsb=0.0):
+        """point() by way of the whole gate axis, kept to test the short path against"""
         curves = self.profile(l, w, vds, vsb, QUANTITIES)
         index, weight = bracket(self.vgs, vgs, "vgs")
         return derive({name: float(backward(name, blend(curves[name], index, weight))) for name in QUANTITIES})

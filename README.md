@@ -31,7 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 | `jinzu place caps 16:15:29:35 --w 4.5u --l 4.5u --banks 2` | built: the common-centroid unit array of both adder banks, with odd C3 and CF counts too, its dummy ring and routing, and its Python interface for the adder's layout |
 | `jinzu check bbg` | built: the placement check of matched pairs and capacitor arrays, the antenna check and the prediction score of gm; the score of sigma(Vos) is made by `jinzu mismatch amp`; the device voltage check is not built |
 | `jinzu lut DEVICE --L A:B --corners LIST` | built: ngspice sweeps of one transistor stored as tables, and the lookup `jinzu.lut` |
-| `jinzu size amp --spec specs/bbg.toml` | built: sizes the pair, load, sink path, output stage and bias of the amplifier from the tables and writes them into the schematics |
+| `jinzu size amp --spec specs/bbg.toml` | built: sizes the pair, load, sink path, output stage and bias of the amplifier from the tables, holding its rows at both supply ends and at two hot crossings, and writes them into the schematics |
 | `jinzu mismatch amp --spec specs/bbg.toml` | built: sigma(Vos) of the amplifier predicted from device areas, the kit's mismatch parameters and the tables, each device's share, the offset at VPW, and a fixed-seed Monte Carlo that scores the prediction |
 | `jinzu size adder --spec specs/bbg.toml` | built: chooses the adder's unit capacitor and counts against the span and error rows, sizes its switches from the tables for settling, leakage and charge injection, and generates its schematic |
 | `jinzu size pump` | not built; exits with status 2 and has a row in `signoff/pending` |
@@ -45,7 +45,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 | `design/` | SPICE schematic of every cell |
 | `layout/` | KLayout Python generators, one per cell |
 | `benches/` | ngspice testbenches |
-| `benches/study/` | runs outside CI: the stand-in for the rate, the crossing study of the clock generator, the speed and interpolation error of the device tables, the adder's reset and charge injection at its sized switches, and the adder loop study with stand-ins for the blocks not drawn yet |
+| `benches/study/` | runs outside CI: the stand-in for the rate, the crossing studies of the clock generator and of the amplifier, the speed and interpolation error of the device tables, the adder's reset and charge injection at its sized switches, and the adder loop study with stand-ins for the blocks not drawn yet |
 | `signoff/` | `bbg.toml`, the specification `bbg.limits.toml` (a copy of the locked table, never edited) and `pending` |
 | `views/` | symbol, LEF and Verilog-A model (not generated yet) |
 | `doc/` | design notes, the design review table and studies, among them the transient settings, the crossing study and the device tables |
