@@ -308,7 +308,7 @@ becomes a large error in XM6, and XMN's drain sits 0.28 V above XM6's. The
 corrected figure is 9 % low. Most of that comes from XM5, whose diode
 partner runs at VSD = 0.45 V, close to saturation, where the averaged gds/ID
 underestimates the error. XM5's 3 % error becomes 10 % in XM6. The bias
-draws 1 + 1.11 + 1.12 = 3.23 uA by hand against 3.24 uA (E1, tt).
+draws 1 + 1.11 + 1.12 = 3.23 uA in the calculation against 3.24 uA (E1, tt).
 
 The budget is 30 uA. Run E1 gives 26.1 uA at ff_hot_high, the highest
 corner. Over its 100 samples at tt, ``iq_ua`` has a sigma of 0.92 uA and a
@@ -375,7 +375,7 @@ uncertain by about 7 %.
 
 The target is sigma(Vos) = 1 mV, so that three sigma through the noise gain
 of 3 stays within the 9 mV mismatch budget at VPW. The present sizes give
-6.7 mV at VPW by hand and 6.1 mV from E1.
+6.7 mV at VPW in the calculation and 6.1 mV from E1.
 
 Gain, crossover and phase margin
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -453,7 +453,7 @@ VDD (252 uA), and at ff_hot_high it rises to 618 uA.
 
 With 1 uA drawn out of VAMP, XMP is in its linear region with
 R = (1 + theta Vov) / (kp (W / L) Vov) = 746 ohm, so VDD - VAMP is
-0.75 mV by hand against 0.64 mV (E1, tt). The pull-down case has XMN in its
+0.75 mV in the calculation against 0.64 mV (E1, tt). The pull-down case has XMN in its
 linear region with 1 uA into VAMP, and ``vout_low_mv`` is 1.26 mV at tt and
 2.00 mV at ff_hot_high (E1).
 
@@ -461,14 +461,14 @@ In reset, XMR3 alone holds VAMP. Run S2 gives it 158 ohm at VGS = 1.2 V,
 so 1 uA leaves 0.158 mV, and ``reset_mv`` is 0.158 mV (E1, tt). At
 ss_cold_low, with 0.9 V of gate drive, it is 0.295 mV.
 
-On the present sizes the sink current at ff, 125 C and 0.9 V follows by hand
-from the currents of S3. At balance XM5 carries 3.77 uA against a side of
+On the present sizes the sink current at ff, 125 C and 0.9 V follows from the
+currents of S3 by the same calculation. At balance XM5 carries 3.77 uA against a side of
 2.36 uA, 1.597 sides. With X 100 mV above VBIAS a side carries 6.04 uA, so
 XM5 carries 1.597 x 6.04 = 9.65 uA, and XMS, whose gate stays at VBIAS,
 3.19 uA. XM6 then takes 6.46 uA, and XMN, whose drain sits within 20 mV of
-XM6's in this case, mirrors it by its width ratio of 15, 96.9 uA by hand
+XM6's in this case, mirrors it by its width ratio of 15, 96.9 uA calculated
 against 93.6 uA from S3 and 93.61 uA from E3, 3.5 % high. The same
-calculation on the sizes of Z1 gives 16 x (1.062 x 6.04 - 1.78) = 74.2 uA
+calculation on the sizes of Z1 gives 16 x (1.062 x 6.04 - 1.78) = 74.1 uA
 against 73.2 uA (S3).
 
 Sizing history
