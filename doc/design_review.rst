@@ -197,3 +197,43 @@ The rules were handed, with the specification only, to a separate review that wo
      - reasoned
 
 The cases that held include the clamp's middle node before reset (at most 1.40 V on the upper device), the clamp's off leakage at ff 125 C (3.0 nA per um), a driven selector holding VLOW within 1.44 mV of VPW at ss with 1 uA, and M5 at 0.6 V sinking the 1 uA load at +0.375 V.
+
+Review of the changed parts
+---------------------------
+
+The parts of the plan that the second pass and the rules changed (the VLOW selector, the latch rewrite, the detector, the reset clamp, the modes, the new benches and the simulation budget) went to one more review, together with the block requirements and the project's rules. It ran small decks with the built amplifier and bias and the kit's lv models. Its five findings follow. The review also found headroom for the selector's comparator at 0.9 V near 0 V, and at most 1.52 V across M5 when it closes at -0.20 V. The loop's stability through CP1 in reverse bias was not examined, because the amplifier's bench closes the loop through an ideal bypass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - A step from code -16 to +15 at ff, 125 C and 1.32 V. VAMP reaches VDD while VPW is still at -0.400 V, so the bypass M5, which is off, holds 1.72 V from drain to source for about 0.2 us. Every upward step of 5 LSB or more in reverse bias does the same above VDD = 1.25 V.
+     - fatal
+     - M5 is two NMOS in series, and while it is off the gate of the VAMP-side device sits at a mid level.
+     - existing: the device voltage check in every transient bench (Checks, Device voltage check); planned: the ``bbg_cp1`` block bench, ``step``
+   * - 13
+     - M5 closes at VPW = -0.15 V while the amplifier is saturated (VAMP at VDD, CMP at 0.03 to 0.09 V). With the built amplifier, CC = 3 pF, 100 pF and 1 uA, VPW overshot to +0.59 V at tt, +0.70 V at ff and +0.45 V at ss on the way to +0.375 V, and to +0.32 to +0.41 V on a step to code 0.
+     - serious
+     - The output stage is held off for one bank phase while M5 closes and is then released. ``forward_start`` keeps the amplifier in reset until M5 is on.
+     - planned: the overshoot rows of ``step``, the sequencer's mode-change bench
+   * - 14
+     - A reset from code -16 with CLK running. The amplifier pulls VAMP to VSS as soon as RST_N falls, so CP1 drives VPW towards -VDD with 73 to 119 uA against the clamp. A clamp of two stacked 2 um devices leaves VPW at -0.245 V (ss) to -0.186 V (ff), the detector may never trip, and the reset never ends.
+     - serious
+     - Until the detector trips, the banks run at code -1 and the amplifier's pull-down stays released. CP1 stops and the pull-down acts only after the trip.
+     - planned: ``step`` with a clocked reset from -16 at every corner, ``reset_no_clock``
+   * - 15
+     - The simulation budget. A 1 LSB step with the built amplifier settles to 1 mV in 1.76 to 2.06 us, so ``transfer`` needs 2.6 to 2.9 us a code rather than 1 us. With ``crossover`` at 3.8 us, ``ends`` at up to 25.6 us and the faults that run ``ends`` again, the table needs about 850 us rather than 538.
+     - serious
+     - The budget is rebuilt at 849 us, and the target rate becomes 6 core-seconds per simulated microsecond. If the rate misses it, the clocking or the benches change, never the codes, corners or seeds.
+     - existing: the measured rate in *Transient settings and simulation rate*, 40 core-seconds per simulated microsecond, unmet and listed
+   * - 16
+     - The device check held gate to source, gate to drain and drain to source only. At code -16 and 1.32 V the isolated well sits at -0.40 V, so an isolated-well NMOS gated at VDD, as the clamp's upper device and CF's VSS switch were planned, sees 1.72 V from gate to bulk.
+     - serious
+     - Gate to bulk is held to 1.65 V as well, and the gates of isolated-well devices swing to the lower of VDD and VLOW + 1.6 V. Junction reverse bias is printed and not limited.
+     - existing: the device voltage check, which holds gate to bulk; CF's VSS switch driven to VGH, the lower of VDD and VLOW + 1.6 V (Adder sizing); planned: the clamp in ``bbg_cp1``
