@@ -33,7 +33,12 @@ Cbkbb bkb_b 0 100f
 .control
 set num_threads=1
 
+* node voltages for the device voltage check, without the three inner nodes of each PSP instance
+save nointernals
 tran 0.1n 2u 0 20n
+set filetype=binary
+write voltages.raw allv
+
 let half = 0.5*v(vdd)[0]
 let tran_points = length(time)
 

@@ -136,3 +136,134 @@ prediction is more than 30 % off the simulated sigma, in either direction, is
 a miss and must be listed in the open items as ``jinzu:mismatch:CORNER``; a
 listed corner that does not miss fails, as does a row that names no corner.
 The method, the runs and the figures are in Offset mismatch.
+
+Device voltage check
+--------------------
+
+``jinzu check voltages`` reads one transient run of a testbench and finds the largest voltage across any MOS device and the largest forward bias of any junction. The sign-off does not judge voltages across devices, as its help on drawn layouts states, so every transient bench calls this check as the ``post`` script of its ``[[bench]]`` entry, and rows of the signoff configuration judge the figures that it prints. Today the clock bench is the only transient bench.
+
+Inputs
+~~~~~~
+
+The check reads three files. The raw file holds the node voltages of the run at every time point that ngspice kept, in the binary or the ASCII format. The bench deck and the netlists of the cells that the run included give the devices. The deck writes the raw file into its working folder, which under signoff is the run folder, with these lines around its transient:
+
+.. code-block:: text
+
+   save nointernals
+   tran 0.1n 2u 0 20n
+   set filetype=binary
+   write voltages.raw allv
+
+Without ``save nointernals`` every PSP instance adds three internal nodes to the saved vectors, and ``allv`` leaves out the branch currents of the sources. The clock bench's entry then runs
+
+.. code-block:: text
+
+   python3 -m jinzu check voltages --raw "$SIGNOFF_DIR/voltages.raw" --deck benches/clkgen.sp --netlist "$SIGNOFF_NETLIST"
+
+where ``$SIGNOFF_NETLIST`` is the file of cells that signoff included in the run, schematic or extracted.
+
+Every X instance of ``sg13_lv_nmos`` or ``sg13_lv_pmos`` in the deck and the netlists is a device, with its terminals in the kit's order of drain, gate, source and bulk. Instances of the project's subcircuits are flattened as ngspice flattens them. A net inside ``Xdut`` is ``xdut.net``, a net one level lower is ``xdut.x1.net``, and a port takes the net of the level above. Magic writes a flat extracted cell whose inner nets are named like ``x1_n``, which ngspice then saves as ``xdut.x1_n``. Node 0 and ``gnd`` are ground and need no vector. The first definition of a subcircuit counts, as in the run itself, where signoff includes the cells ahead of the deck. The deck's first line is its title, and its ``.control`` block is skipped. Instances of ``cap_cmim`` hold no device and are passed over.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``vdev_max_v``
+     - the largest of abs(VGS), abs(VGD), abs(VGB) and abs(VDS) over every device and every time point
+   * - ``vjunction_max_v``
+     - the largest forward bias of any junction over every time point, 0 when no junction is forward-biased
+   * - ``vjunction_reverse_max_v``
+     - the largest reverse bias of any junction over every time point, printed without a limit
+
+The three figures are printed as ``name = number`` lines, which signoff reads as figures of the bench. Each is followed by a line that names the worst device or well, its terminals and their nets, and the time of the worst point, and a last line gives the verdict. These lines are not of the ``name = number`` form, so signoff does not read them as figures. Signoff judges a printed figure only when a row names it. In run V1 below, ``vjunction_reverse_max_v`` was printed at every run and appeared in no table and in no verdict, so a row for it can be added later without a change to the check.
+
+Junctions and the well rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An NMOS has two junctions from its bulk (the anode) to its source and to its drain, and a PMOS has two from its source and its drain to its bulk. The netlists hold no wells, so the well junctions come from the rule of the architecture (*jinzu and the p-well body bias generator*, section Regions and wells) and not from the layout:
+
+* the bulk net of every PMOS is an NWell over the p-substrate, which is at VSS,
+* the bulk net of an NMOS that is not VSS is an isolated p-well, whose NWell ring and nBuLay are tied to VDD,
+* that ring sits in the p-substrate too.
+
+VSS is node 0 and VDD is the node ``vdd`` of the deck, unless ``--vss NODE`` and ``--vdd NODE`` name others. An NMOS whose bulk net is VSS counts as a substrate device even where the layout draws it in an isolated well, and a PMOS well is always taken as sitting in the substrate. Each well junction is counted once, however many devices share the well.
+
+Limits
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Figure
+     - Limit
+     - Source
+   * - ``vdev_max_v``
+     - 1.65 V
+     - SG13G2 Process Specification, section 2.1, for gate to source, gate to drain and drain to source. Gate to bulk is held to the same limit because it stresses the same oxide (*jinzu and the p-well body bias generator*, section Regions and wells).
+   * - ``vjunction_max_v``
+     - 0.3 V
+     - *jinzu and the p-well body bias generator*, section Regions and wells
+   * - ``vjunction_reverse_max_v``
+     - none
+     - The isolated p-well's junction to its ring sits 1.72 V in reverse bias at code -16 and 1.32 V by design.
+
+The rows ``clk_vdev`` and ``clk_vjunction`` of the signoff configuration hold these limits at the three corners of the specification on the clock bench. The bench's run at VDD = 0.6 V is made for the stretch rows of that supply, and a row without conditions holds only the corners, so ``clk_vdev_0v6`` and ``clk_vjunction_0v6`` print its figures as stretch rows. Outside signoff, ``--max-vdev VOLTS`` and ``--max-forward VOLTS`` make the command exit with 1 when a figure is above the value. Neither has a default.
+
+A run that cannot be judged fails with a single line and exit status 1, and prints no figure. This covers a raw file that is missing, empty, not text in its header, not real, with a count of points or vectors that is missing or garbled, a variable list out of order, no time as its first vector, data that is shorter or longer than the header says, an ASCII value that is no number, any value that is not finite, and a time that does not rise. It also covers a deck or netlist that cannot be read, an X instance with too few words, of a subcircuit that no file defines or with a port count that does not match, a device without four nodes, a subcircuit that instances itself, no MOS device at all, and any node of a device, VDD or VSS without a vector.
+
+What the check does not cover
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The check sees only the time points that ngspice kept, and a peak between two of them is lost. The step is set by the truncation error of the device charges, not by the shape of a voltage. Run V3 repeats the clock bench with the tight settings of *Transient settings and simulation rate* (run T2) on the extracted netlist at tt and ff_hot_high, with 41,417 and 41,660 time points against 3,161 and 3,216. Its worst cases lie on the same device and node as in run V1, and its figures are 2.5 mV (tt) and 2.7 mV (ff_hot_high) higher. The well junctions follow the rule above and not the drawn wells, and only the voltage of a forward-biased junction is judged, not its current. The extracted netlists hold capacitance only, so every net is one node and a drop along a wire is not seen. Voltages across ``cap_cmim`` are not limited. Only benches that call the check are covered, which today leaves ``bbg_amp``, ``bbg_bias`` and ``bbg_adder`` unchecked, because none of them has a transient bench in the sign-off.
+
+Results
+~~~~~~~
+
+Run V1 is ``signoff run signoff/bbg.toml --only spec`` on the extracted netlists of ``signoff run signoff/bbg.toml --only drc,lvs,pex``. The devices are named as in the extracted ``bbg_clkgen``, and the times are those of the worst point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 30 10 26 10
+
+   * - Run
+     - ``vdev_max_v``
+     - Worst device and pair
+     - ``vjunction_max_v``
+     - Worst junction
+     - Reverse
+   * - tt
+     - 1.3871
+     - abs(VGS) of PMOS ``X310``, gate ``xdb_m``, source VDD, 1527.7 ns
+     - 0.1871
+     - drain ``xdb_m`` of NMOS ``X272`` below its bulk at VSS, 1527.7 ns
+     - 1.3871
+   * - ss_cold_low
+     - 1.0657
+     - abs(VGB) of PMOS ``X214``, gate ``da``, bulk VDD, 1536.6 ns
+     - 0.1657
+     - drain ``da`` of NMOS ``X222`` below its bulk at VSS, 1536.6 ns
+     - 1.0657
+   * - ff_hot_high
+     - 1.5425
+     - abs(VGS) of PMOS ``X310``, gate ``xdb_m``, source VDD, 727.1 ns
+     - 0.2225
+     - drain ``xdb_m`` of NMOS ``X272`` below its bulk at VSS, 727.1 ns
+     - 1.5425
+   * - tt, VDD 0.6 V
+     - 0.7022
+     - abs(VGS) of PMOS ``X288``, gate ``kb``, source MAG3, 354.0 ns
+     - 0.1022
+     - drain ``kb`` of PMOS ``X311`` above its bulk at VDD, 354.0 ns
+     - 0.7022
+
+Both rows are met at every corner, ``clk_vdev`` with 0.108 V and ``clk_vjunction`` with 0.078 V to spare at ff_hot_high. Every worst case at the three corners lies on a node of the slow inverter pairs of the bank phases (``bbg_delay_bank``), the inner node of the pair that makes DB at tt and ff_hot_high and the output DA of the other pair at ss_cold_low. At ff_hot_high NB falls in about 0.5 ns while the inner node is held low only by a 1.3 um long NMOS that the same edge turns off, so the gate capacitance of the long devices pulls the node 0.22 V below VSS before the PMOS lifts it. DB then rises 0.09 V above VDD. At VDD = 0.6 V the worst node is the clock KB of register B, which rises 0.10 V above VDD.
+
+Run V2 measured the cost of the lines above. The tt deck that signoff wrote was run with plain ngspice, one thread each and two at a time, with and without the ``save`` and ``write`` lines. Both took 53.1 s of user time for 3,161 time points, 53.09 s without the lines and 53.16 s with them, and printed the same figures to every digit. The binary raw file holds the time and 159 node voltages and is 4.05 MB, the check took 0.8 s on it, and ngspice used 57 MB of memory with ``save nointernals`` against 80 MB without. The bench's four runs therefore add about 15 MB to the run folders and about 4 s to a CI run.
+
+The pytest cases run the check on a deck of one NMOS and one PMOS with every terminal held by a source, run once with ngspice and kept with its binary and ASCII raw files. The NMOS sits two levels down, with its source on an inner net of its subcircuit, so the flattened names are those that ngspice writes. From the sources, the largest device voltage is abs(VGB) of the NMOS at 1.1 + 0.4 = 1.5 V from 150 ns, the largest forward bias is the PMOS source at 1.2 V over its well at 0.9 V, 0.3 V from 450 ns, and the largest reverse bias is the isolated p-well at -0.4 V under its ring at 1.2 V, 1.6 V. The check gives these within 1 uV at the same times. Other cases cover each figure just past and just inside its ``--max`` option, the worst device first and last in the deck, the worst time first and last, the well rule, and the inputs listed above that cannot be judged.

@@ -113,7 +113,9 @@ the project's own, in ``signoff/bbg.toml``, each with its reason. A Metal1
 notch fill was added to the layout after S2, and the whole signoff run of
 ``.ci/run`` on a clean clone of the final sources printed the same figures at
 the three corners to the digits shown. The two
-rows at 0.6 V are stretch rows, so that column gates nothing.
+rows at 0.6 V are stretch rows, so that column gates nothing. The device
+voltage check runs after every run of the bench, and its figures are given in
+*Own checks*, section *Device voltage check*.
 
 ========================  =============  ==========  ===========  ===========  ============
 Figure (ns)               Row            tt          ss_cold_low  ff_hot_high  tt, 0.6 V

@@ -7,6 +7,7 @@ BUILT = {
     ("place", "pair"): "jinzu.place_pair",
     ("place", "caps"): "jinzu.place_caps",
     ("check", "bbg"): "jinzu.check",
+    ("check", "voltages"): "jinzu.voltages",
     ("size", "amp"): "jinzu.size_amp",
     ("size", "adder"): "jinzu.size_adder",
     ("lut", None): "jinzu.lut.command",

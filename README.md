@@ -29,7 +29,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` means that the generator i
 |---|---|
 | `jinzu place pair --pattern ABBA --dummies 2 --guard` | built |
 | `jinzu place caps 16:15:29:35 --w 4.5u --l 4.5u --banks 2` | built: the common-centroid unit array of both adder banks, with odd C3 and CF counts too, its dummy ring and routing, and its Python interface for the adder's layout |
-| `jinzu check bbg` | built: the placement check of matched pairs and capacitor arrays, the antenna check and the prediction score of gm; the score of sigma(Vos) is made by `jinzu mismatch amp`; the device voltage check is not built |
+| `jinzu check bbg` | built: the placement check of matched pairs and capacitor arrays, the antenna check and the prediction score of gm; the score of sigma(Vos) is made by `jinzu mismatch amp` |
+| `jinzu check voltages --raw FILE --deck FILE --netlist FILE` | built: the largest voltage across any two terminals of every MOS device and the largest junction forward bias over one transient run; the clock bench calls it after each run |
 | `jinzu lut DEVICE --L A:B --corners LIST` | built: ngspice sweeps of one transistor stored as tables, and the lookup `jinzu.lut` |
 | `jinzu size amp --spec specs/bbg.toml` | built: sizes the pair, load, sink path, output stage and bias of the amplifier from the tables, holding its rows at both supply ends and at two hot crossings, and writes them into the schematics |
 | `jinzu mismatch amp --spec specs/bbg.toml` | built: sigma(Vos) of the amplifier predicted from device areas, the kit's mismatch parameters and the tables, each device's share, the offset at VPW, and a fixed-seed Monte Carlo that scores the prediction |
