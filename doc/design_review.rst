@@ -216,7 +216,7 @@ The parts of the plan that the second pass and the rules changed (the VLOW selec
      - A step from code -16 to +15 at ff, 125 C and 1.32 V. VAMP reaches VDD while VPW is still at -0.400 V, so the bypass M5, which is off, holds 1.72 V from drain to source for about 0.2 us. Every upward step of 5 LSB or more in reverse bias does the same above VDD = 1.25 V.
      - fatal
      - M5 is two NMOS in series, and while it is off the gate of the VAMP-side device sits at a mid level.
-     - existing: the device voltage check in every transient bench (Checks, Device voltage check); planned: the ``bbg_cp1`` block bench, ``step``
+     - existing: the device voltage check in every transient bench (Own checks, Device voltage check); planned: the ``bbg_cp1`` block bench, ``step``
    * - 13
      - M5 closes at VPW = -0.15 V while the amplifier is saturated (VAMP at VDD, CMP at 0.03 to 0.09 V). With the built amplifier, CC = 3 pF, 100 pF and 1 uA, VPW overshot to +0.59 V at tt, +0.70 V at ff and +0.45 V at ss on the way to +0.375 V, and to +0.32 to +0.41 V on a step to code 0.
      - serious
