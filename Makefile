@@ -38,9 +38,11 @@ sizes: $(TABLES)
 
 layouts: $(GDS) $(PAIR_GDS)
 
+# the kit's PCell library writes and deletes fixed file names in the temporary folder, so each KLayout run
+# gets a folder of its own, or two runs at once race each other
 build/gds/%.gds: layout/%.py design/%.spice $(JINZU_SOURCES) specs/bbg.toml
-	@mkdir -p $(dir $@)
-	$(KLAYOUT) -zz -r $< -rd output=$@
+	@mkdir -p $(dir $@) build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(KLAYOUT) -zz -r $< -rd output=$@
 
 # each matched pair of bbg_amp alone, as jinzu place pair draws it inside the amplifier
 build/gds/bbg_amp__pair_%.gds: $(JINZU_SOURCES) specs/bbg.toml

@@ -244,10 +244,14 @@ def run_deck(kit, path, cell, run_dir, timeout):
     command = [*kit.command, f"--path={path}", f"--topcell={cell}", "--antenna_only",
                f"--run_dir={run_dir}", f"--density_thr={THREADS}"]
     log = run_dir / "runner.out"
+    # the kit's PCell library writes and deletes fixed file names in the temporary folder when KLayout starts,
+    # so the run keeps its own inside its run folder
+    temporary = run_dir / "tmp"
+    temporary.mkdir()
     with open(log, "w") as output:
         try:
-            process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT,
-                                       stdin=subprocess.DEVNULL, start_new_session=True)
+            process = subprocess.Popen(command, stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                       start_new_session=True, env={**os.environ, "TMPDIR": str(temporary.resolve())})
         except OSError as error:
             raise RunError(f"runner cannot be started: {error}") from error
         # the runner starts klayout through a shell, so the whole group must go on a timeout

@@ -5,6 +5,7 @@ import os
 import shutil
 import subprocess
 import sys
+import tempfile
 
 from jinzu.layout.pair import PairError, PairRequest, request_from_spec
 
@@ -70,7 +71,10 @@ def draw(script, payload, output, command_name):
         print(f"{command_name}: {klayout} is not on PATH", file=sys.stderr)
         return 2
     command = [klayout, "-zz", "-r", script, "-rd", f"request={json.dumps(payload)}", "-rd", f"output={output}"]
-    result = subprocess.run(command, env=env)
+    # the kit's PCell library writes and deletes fixed file names in the temporary folder, so two KLayout runs
+    # that share one race each other; every run gets a folder of its own
+    with tempfile.TemporaryDirectory(prefix="klayout-") as folder:
+        result = subprocess.run(command, env={**env, "TMPDIR": folder})
     if result.returncode != 0:
         print(f"{command_name}: klayout failed with exit code {result.returncode}", file=sys.stderr)
         return 1
