@@ -1,3 +1,7 @@
+import os
+import types
+from pathlib import Path
+
 import klayout.db as db
 import pytest
 
@@ -152,3 +156,21 @@ def test_risers_of_two_nets_kept_apart(step, fails):
             tracks.riser("B", step, ["low", "high"])
     else:
         tracks.riser("B", step, ["low", "high"])
+
+
+def test_each_klayout_run_has_its_own_temporary_folder(monkeypatch, tmp_path):
+    from jinzu import place_pair
+    seen = []
+
+    def fake_run(command, env):
+        seen.append(env["TMPDIR"])
+        assert Path(env["TMPDIR"]).is_dir()
+        return types.SimpleNamespace(returncode=0)
+
+    monkeypatch.setattr(place_pair.subprocess, "run", fake_run)
+    monkeypatch.setattr(place_pair.shutil, "which", lambda name: "/usr/bin/" + name)
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    for _ in range(2):
+        assert place_pair.draw("script.py", {}, str(tmp_path / "out.gds"), "test") == 0
+    assert len(set(seen)) == 2 and all(folder != os.environ.get("TMPDIR") for folder in seen)
+    assert not any(Path(folder).exists() for folder in seen)
