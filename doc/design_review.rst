@@ -99,7 +99,7 @@ Each of the second pass's five cases holds for the plan as written. None of the 
      - The cross-coupled VLOW selector near VPW = 0 V. Each device has only abs(VPW) of gate drive, so with switching charge flowing into VLOW, VLOW rises above VPW until the isolated well's junctions conduct.
      - serious
      - The selector gates are driven at full swing from a comparison of VPW with VSS (rule 3).
-     - planned: ``transfer`` at codes -4 to +2, ``reset_no_clock``, ``forward_start``
+     - existing: the comparator-driven selector of ``bbg_clkls`` and its rows ``clkls_vlow_error``, ``clkls_vlow_excess``, ``clkls_start_excess`` and the trip rows, met on the schematic (Clock level shifter); planned: ``transfer`` at codes -4 to +2, ``reset_no_clock``, ``forward_start``
    * - 4
      - ``ends`` holds each code for about 0.8 us, so it passes only if VPW is preset near the ideal value. A dead generator preset to -0.400 V drifts only 12.5 mV under the 1 uA load and passes ``error_0v6``.
      - serious

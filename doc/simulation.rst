@@ -181,6 +181,27 @@ but the generator has five times the planned devices. The extracted netlist
 of R2 ran faster than the schematic of R1, with about as many points, and
 this was not looked into further.
 
+The clock level shifter's benches were timed the same way, at tt with plain
+ngspice on the decks that ``signoff sim signoff/bbg.toml BENCH --schematic``
+writes, one thread, two runs at a time. They use a maximum step of 5 ns instead
+of 20 ns, because with 20 ns the time step collapsed at a selector change
+(*Clock level shifter*, section *Simulation settings*). The block bench's
+phases come from sources, so the clock generator's transistors are not in it.
+
+===  ==========================================  ===========  ==========  ===========  ========  =============
+Run  Deck                                        Transistors  Simulated   Time points  CPU (s)   Core-s per us
+===  ==========================================  ===========  ==========  ===========  ========  =============
+R5   ``clkls`` block bench, schematic            41           6.4 us      7,638        6.04      0.94
+R6   ``clkls_start``, two cells, 3 us clocked    82           20 us       7,018        10.32     0.52
+R7   ``clkls_trip``, no clock                    41           21 us       4,228        2.70      0.13
+===  ==========================================  ===========  ==========  ===========  ========  =============
+
+R5 costs 0.94 core-s per simulated microsecond against 19.4 for the clock
+bench of ``bbg_clkgen`` in R1, about 0.023 core-s per transistor, half of the
+clock generator's rate per transistor even with the shorter maximum step. At
+the three corners, with the trip bench's 20 mismatch samples at tt, the three
+benches cost about 110 core-s, under a minute of CI on two cores.
+
 The CPU time was cross-checked once against ngspice's own account: the
 ``rusage`` of the first probe of the clock generator (schematic, 0.05 ns
 maximum step, 40,376 points) gave 214.2 s of analysis time, and
