@@ -11,7 +11,7 @@ endif
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS := bbg_bias bbg_amp bbg_clkgen bbg_adder
+CELLS := bbg_bias bbg_amp bbg_clkgen bbg_adder bbg_clkls
 PAIRS := input load
 GDS := $(CELLS:%=build/gds/%.gds)
 PAIR_GDS := $(PAIRS:%=build/gds/bbg_amp__pair_%.gds)

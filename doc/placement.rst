@@ -447,3 +447,186 @@ A schematic with two more C3 and CF units and one more C1 unit in each bank, uni
      - XS3A's cell of the earlier wiring copied alone into a layout with its pins labelled, then ``signoff run CONFIG --only lvs`` and ``signoff extract CONFIG`` on a scratch configuration with XS3NA and XS3PA as its schematic
 
 Pytest cases cover the splitting into gates, the refusal of fingers outside a transmission gate and of too short ones, the banks read from the capacitor names and the arrays they cannot draw, the bus's track order, straight nets and refusals, and builds in KLayout of the schematic, of two with other counts, units and switches, one with fewer pmos than nmos fingers, and of nine bad schematics that must stop the build. A build test also checks that the side cells stand beside the array, between its bottom and top, and that the rows and the well stay under it.
+
+Clock level shifter layout
+--------------------------
+
+``bbg_clkls`` is drawn from its schematic, whose sizes, units and nets are read at every build. Its transistors stand in three blocks of rows, one for each well, and its ``cap_cmim`` units in columns on top. A bus of horizontal Metal3 tracks runs between the isolated p-well and the negative region's NWell and joins all of them. The layout was drawn for the schematic with the coupling capacitors' bottom plates on PHL0 to PHL3, the selector drive interlocked through XGPQ and XGNQ, and the VLOW reservoir XCL_0 and XCL_1.
+
+Floor plan
+~~~~~~~~~~
+
+The parts stand one above the other, bottom up, all on one column grid of 0.51 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 22 50
+
+   * - Part
+     - Height (K1)
+     - Contents
+   * - core NWell on VDD
+     - 8.68 um
+     - XU0 and XU1 in a row each, XU2 beside XU0
+   * - substrate tie on VSS
+     - 2.40 um gap
+     - a ptap strip across the cell in the middle of the gap
+   * - isolated p-well on VLOW
+     - 22.80 um
+     - all 18 nmos in three rows, XN0 to XN3 in the top row
+   * - substrate tie on VSS and bus
+     - 11.53 um
+     - the tie, then 18 tracks
+   * - negative region's NWell on VDDAUX
+     - 40.18 um
+     - all 20 pmos of the negative region in seven rows, XP2 and XP3 in the top row
+   * - capacitor columns
+     - 45.70 um
+     - 19 units of 9 um by 9 um in five columns of up to four
+
+The long, narrow devices set the width. XU0, XU1, XGPL and XYL are 40 um long and the four XHS devices 30 um, so the rows are filled up to the width of the capacitor columns, 53.40 um, less the isolated well's rings. Each block is filled widest device first, every device going into the first row with room, and each row keeps the schematic's order.
+
+Every nmos has its body on VLOW, and all of them stand in the one isolated p-well. The pmos with their body on VDDAUX stand in their own NWell, outside the isolated well, since an NWell over nBuLay would join the ring. The core pmos XU0 to XU2 have their body on VDD and stand in an NWell of their own below the isolated well. The bus runs between the isolated well and the negative region's NWell because the comparator's and the gate drive's nets, DP, DN, MO, CO, GP, GN and Y, join devices in both, and from there each reaches them through one block only. The capacitor columns stand on top, over the negative region's NWell, and their Metal4 stubs pass that block on the way down to the bus.
+
+Wells and rings
+~~~~~~~~~~~~~~~
+
+The isolated p-well is drawn as the adder's (Adder layout, Isolated p-well), with its p-well tie ring on VLOW, its NWell ring tied to VDD and nBuLay under both, but with three rows inside the ring. Each row above the first has a tie of its own below it, a strip of the ring's tie across the block that joins the ring's sides, so that every strip on the body net runs down to a tie in Metal1 as in the first row. The two NWells are drawn the same way with an ntap ring on their body net and NWell over the whole block. The ring of the isolated well keeps 2.4 um of p-well to the core NWell, which puts its nBuLay 2.8 um from that NWell against the 2.2 um of NBL.d, and the negative region's NWell stands beyond the bus. A ptap strip on VSS runs across the cell in the middle of the gap under the isolated well and another under the bus, since no device of the cell ties the substrate.
+
+Rows
+~~~~
+
+Each row is routed as the adder's well row: strips down to Metal2 levels of their nets, gates up to Metal2 levels above, and a Metal3 climb for a net on both. The gates now take levels by the left-edge method as the strips do, since several nets share a row's gates. A net that leaves its row, because it reaches another row, another block, the capacitors or a port, leaves through a Metal3 pad and a Via3 in a column of its own, where a Metal4 stub takes it to the bus. An exit takes a column that the net already rises in from another row where one lies within the net's span in the row, and otherwise stands at the end of the span nearest to the net's other columns.
+
+The rows of devices on the phases, XN0 to XN3 and XP2 and XP3, stand at the top of their blocks, nearest the capacitor columns. Of the other rows, those with more nets that leave the block stand nearer the bus. In the negative region's NWell, which is drawn last, each row is ordered by the mean column in which its devices' signal nets already leave the blocks below, and devices with no such net go last. The comparator's and the gate drive's pmos thus stand in the left 17 um of their row, above the nmos they join, and the 30 um XHS0 at its right end (K1).
+
+Columns and bus
+~~~~~~~~~~~~~~~
+
+Two signal nets, every net but the rails and the two well bodies, never rise in neighbouring columns, and never run on neighbouring bus tracks where their spans overlap. A supply may stand next to a signal. The gate drive's nodes GP, GN and Y charge through devices 20 um to 40 um long, so their speed follows their wiring capacitance, and the free column and track beside each signal take its coupling to the next signal away. The phases PH0 to PH3 and PHL0 to PHL3 take the top tracks of the bus, above every other net. The bus is planned as the adder's (Adder layout, Bus). Stubs come from below from the core NWell, the isolated well and the two substrate ties, and from above from the negative region's NWell and the capacitor columns. Every port has a track, even where one straight Metal4 wire would join its stubs, and is labelled on it on Metal3, the highest metal on which the other cells label their ports.
+
+Capacitor columns
+~~~~~~~~~~~~~~~~~
+
+The units are grouped by their bottom plate net, and each group fills columns of up to four units. Within a column the units of the commonest top plate net stand at the bottom. The columns hold XC0 to XC3 on PHL0 to PHL3 and, on VLOW, XCL_0 and XCL_1 with XCA_0 above them. The pitch is 10.80 um in both directions, set by the 0.60 um that Metal5 wider than 10 um keeps over a run of more than 10 um (Mn.f).
+
+Bottom plates of a column are joined by Metal5 across the gaps, and top plates of one net by TopMetal1. The bottom plates leave through a Via4 under the lowest unit. The top plates of the lowest run leave down a TopMetal1 tab to a stack to Metal4 2.1 um below the Metal5 plate. A second top plate net in the column, VDDAUX on XCA_0, leaves from its plate on a TopMetal2 strap over the units below it to a stack beside the first. The three terminals of a column stand at least two columns apart. They are placed before the blocks, whose exits then keep out of their columns, and a signal's exit also out of the columns beside a phase's terminal. A column with a third top plate net, or units of two sizes, stops the build.
+
+Narrow devices
+~~~~~~~~~~~~~~
+
+Under 0.16 um of width the kit's PCell widens the Activ at the contacts, and their Metal1 reaches 0.055 um past the channel. The gate strap of ``kit.Mos`` therefore stands 0.20 um beyond the outer edge of all the PCell's Activ and Metal1 rather than beyond the channel, and each gate finger is extended in GatPoly to the strap. For wider devices the two edges are the same, and the other four cells are drawn as before, shape for shape (K7).
+
+Results
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - ``bbg_clkls``
+   * - size
+     - 53.40 um by 132.08 um (K1)
+   * - area, ``bbg_clkls.area_um2``
+     - 7053.1 um² (K2)
+   * - rows
+     - 2 in the core NWell, 3 in the isolated well, 7 in the negative region's NWell (K1)
+   * - bus
+     - 18 tracks (K1)
+   * - wiring capacitance, ``bbg_clkls.wiring_fF``
+     - 520.6 fF (K2)
+   * - drc, lvs and pex
+     - passed, 60 devices and 13 ports matched (K2)
+   * - antenna check
+     - 0 violations (K4)
+   * - wiring on GP, GN and Y
+     - 15.2 fF, 13.8 fF and 12.5 fF (K3)
+   * - wiring on PHL0 to PHL3
+     - 23.3 fF, 27.4 fF, 41.0 fF and 42.6 fF (K3)
+   * - wiring on DP and DN
+     - 19.7 fF each (K3)
+
+The benches of the clock level shifter were run at tt on the extracted netlist and on the schematic (K5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Row
+   * - ``clkls.vlow_error_max_mv``
+     - 0.91
+     - 14.06
+     - at most 10
+   * - ``clkls.vddaux_min_v``
+     - 1.031
+     - 0.949
+     - at least 0.75
+   * - ``clkls.phase_high_min_v``
+     - 1.037
+     - 0.962
+     - at least 0.75
+   * - ``clkls.phase_low_max_mv``
+     - 0.009
+     - 0.110
+     - at most 20
+   * - ``clkls.ph_gap01_min_ns``
+     - 1.016
+     - 1.042
+     - at least 0.5
+   * - ``clkls.ph_skew_max_ns``
+     - 0.263
+     - 0.231
+     - at most 0.5
+   * - ``clkls.idd_mean_ua``
+     - 2.45
+     - 4.56
+     - at most 12
+   * - ``clkls.vlow_excess_max_mv``
+     - 68
+     - 183
+     - at most 300
+   * - ``clkls_start.vlow_excess_max_mv``
+     - 173
+     - 169
+     - at most 300
+   * - ``clkls_trip.trip_up_mv`` and ``trip_down_mv``
+     - 8.0 and -8.9
+     - 13.2 and -14.1
+     - within 50
+   * - ``clkls_trip.hysteresis_mv``
+     - 16.9
+     - 27.3
+     - at least 5
+   * - ``clkls_trip.break_ns``
+     - 71
+     - 180
+     - at least 1
+
+The extracted cell misses the VLOW error row at tt. The miss lies in the +25 mV window, where the comparator has just chosen VSS and GN is still rising through XGNL, so the VSS switch is not fully on. The selector breaks in 180 ns instead of 71 ns, and VLOW lags VPW's slew by up to 183 mV, because GP, GN and Y, which charge through long devices, carry 12 to 15 fF of wiring each. VDDAUX and the phases' high level fall by about 80 mV, since PHL0 to PHL3 carry 23 to 43 fF of wiring against their 0.5 pF coupling capacitors, and the phases' supply current nearly doubles. An earlier floor plan of the same generator, with all three blocks under the bus and signal nets at the least pitch, put 35 fF on GN and 44 fF on GP, and the block bench then found no rail chosen in one window at tt (K6). The rows were not run at the other corners, and the Monte Carlo rows of the trip bench were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Run
+     - What was run
+   * - K1
+     - ``make layouts``
+   * - K2
+     - ``signoff run signoff/bbg.toml --only drc,lvs,pex`` after K1
+   * - K3
+     - ``signoff extract signoff/bbg.toml bbg_clkls``, and the extracted wiring capacitors summed for each net
+   * - K4
+     - ``python3 -m jinzu check bbg --only antenna bbg_clkls``
+   * - K5
+     - ``signoff sim CONFIG BENCH --corner tt``, with and without ``--schematic``, for the block, start-up and trip benches of the clock level shifter as the schematic's commit 491655d has them, on a scratch configuration outside the repository that lists ``bbg_clkls`` and those benches
+   * - K6
+     - K1, K3 and the block bench of K5 on the generator before the bus was moved between the isolated well and the negative region's NWell
+   * - K7
+     - the layouts of ``bbg_bias``, ``bbg_amp``, ``bbg_clkgen``, ``bbg_adder`` and the input pair of ``bbg_amp`` built from the sources before and after the changes to the layout kit, and compared layer by layer with a KLayout XOR, which found no difference
+
+Pytest cases cover the row filling and its limit, the refusals of a well, the exit columns and the guard between signals, the bus's top tracks, kept-apart nets and tracked ports, the columns of units and their refusals, the terminal columns, the gate strap of a narrow device, and builds in KLayout of the schematic, of one with other sizes and a fourth unit in the VLOW column, and of five bad schematics that must stop the build.

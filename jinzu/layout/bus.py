@@ -27,12 +27,14 @@ def column_of(x):
     return k
 
 
-def plan(stubs):
+def plan(stubs, tracked=(), upper=(), apart=()):
     """Track of each net, counted from the bottom, and the column span of its track.
 
     A column with a stub from below and one from above of another net puts the lower net's
     track under the upper one's; two stubs of different nets from one side in a column stop
-    the route.
+    the route. Nets in tracked take a track even where one straight wire would join them, nets
+    in upper take tracks above those of every other net, and two nets of apart never run on
+    neighbouring tracks.
     """
     spans = {}
     sides = {}
@@ -45,7 +47,7 @@ def plan(stubs):
             side = "below" if stub.below else "above"
             raise RouteError(f"column {k}: stubs of {owner} and {stub.net} both come from {side}")
     below = set()
-    for net in direct(stubs):
+    for net in direct(stubs) - set(tracked):
         del spans[net]
     for (k, from_below), net in sides.items():
         if net not in spans:
@@ -53,7 +55,9 @@ def plan(stubs):
         other = sides.get((k, not from_below))
         if from_below and other is not None and other != net:
             below.add((net, other))
-    return assign(spans, below), spans
+    high = set(upper) & set(spans)
+    below |= {(net, other) for net in spans if net not in high for other in high}
+    return assign(spans, below, apart), spans
 
 
 def direct(stubs):
@@ -72,14 +76,17 @@ def height(tracks):
 
 
 def draw(cell, stubs, tracks, spans, bottom):
-    """Tracks above bottom, the stubs' Metal4 and their Via3s; returns each net's track."""
+    """Tracks above bottom, the stubs' Metal4 and their Via3s; returns each net's track.
+
+    A net with a straight wire in plan has no track in spans and is drawn straight here.
+    """
     first = kit.snap_up(bottom + kit.TRACK / 2)
     heights = {net: first + level * TRACK_PITCH for net, level in tracks.items()}
     segments = {}
     for net, (low, high) in spans.items():
         left, right = extent(low, high)
         segments[net] = kit.track(cell, left, right, heights[net], metal=3)
-    straight = direct(stubs)
+    straight = direct(stubs) - set(spans)
     for stub in stubs:
         if stub.net in straight:
             ys = [s.y for s in stubs if s.net == stub.net]

@@ -659,7 +659,7 @@ def _square(x, y, size):
     return db.DBox(x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def _stack(cell, x, y, lowest, highest):
+def plate_stack(cell, x, y, lowest, highest):
     """Cuts and pads from one metal up to another at (x, y)."""
     first, last = STACK.index(lowest), STACK.index(highest)
     for spec in STACK[first:last + 1]:
@@ -667,16 +667,22 @@ def _stack(cell, x, y, lowest, highest):
 
 
 def unit_geometry(layout, request):
-    pcell = layout.create_cell(UNITS[request.unit], kit.LIBRARY,
-                               {"w": f"{kit.um(request.w):g}u", "l": f"{kit.um(request.l):g}u"})
+    return unit_shapes(layout, request.unit, request.w, request.l)
+
+
+def unit_shapes(layout, unit, w, l):
+    """The unit's PCell and its MIM, Metal5 and TopMetal1 boxes."""
+    if unit not in UNITS:
+        raise CapError(f"unit {unit!r} is not one of {', '.join(UNITS)}")
+    pcell = layout.create_cell(UNITS[unit], kit.LIBRARY, {"w": f"{kit.um(w):g}u", "l": f"{kit.um(l):g}u"})
     if pcell is None:
         kit.library()
-        raise RuntimeError(f"PCell {UNITS[request.unit]} of {kit.LIBRARY} could not be made")
+        raise RuntimeError(f"PCell {UNITS[unit]} of {kit.LIBRARY} could not be made")
     shapes = {}
     for spec in (MIM, METAL5, TOPMETAL1):
         found = kit.boxes(pcell, spec)
         if len(found) != 1:
-            raise RuntimeError(f"{request.unit} {request.w} x {request.l}: the PCell drew {len(found)} shapes on {spec}")
+            raise RuntimeError(f"{unit} {w} x {l}: the PCell drew {len(found)} shapes on {spec}")
         shapes[spec] = found[0]
     return pcell, shapes[MIM], shapes[METAL5], shapes[TOPMETAL1]
 
@@ -840,7 +846,7 @@ class _Drawing:
             summing = self.nets.summing.format(bank=row.bank)
             x, _ = self.centre(self.first(i, side, summing, "top"), i)
             self.via(TOPVIA2, x, y)
-            _stack(self.cell, self.bus_x[summing], y, VIA3, TOPMETAL2)
+            plate_stack(self.cell, self.bus_x[summing], y, VIA3, TOPMETAL2)
             self.strap(x, self.bus_x[summing], y)
             self.reach[summing].append(y)
         for i, j0, j1 in self.plan.bridges:
@@ -909,7 +915,7 @@ class _Drawing:
             x, ys = self.f_x[net], self.reach[net]
             self.rect(TOPMETAL2, x - TM2_WIDTH / 2, min(ys) - TM2_WIDTH / 2, x + TM2_WIDTH / 2, max(ys) + TM2_WIDTH / 2)
             y = kit.snap((min(ys) + max(ys)) / 2)
-            _stack(self.cell, x, y, METAL3, TOPMETAL2)
+            plate_stack(self.cell, x, y, METAL3, TOPMETAL2)
             outer = x + side * TM2_WIDTH / 2
             box = db.DBox(min(outer, x - side * PAD[METAL3] / 2), y - PAD[METAL3] / 2,
                           max(outer, x - side * PAD[METAL3] / 2), y + PAD[METAL3] / 2)
@@ -917,7 +923,7 @@ class _Drawing:
             found[net] = [("Metal3", box)]
 
         ring_y = self.centre(0, -1)[1]
-        _stack(self.cell, 0.0, ring_y, METAL3, METAL5)
+        plate_stack(self.cell, 0.0, ring_y, METAL3, METAL5)
         self.rect(METAL3, -TRACK / 2, bottom, TRACK / 2, ring_y)
         found[self.nets.ground] = [("Metal3", db.DBox(-TRACK / 2, bottom, TRACK / 2, bottom + TERMINAL))]
         return found

@@ -273,36 +273,49 @@ def extent(low, high):
     return left, right
 
 
-def assign(spans, below):
+def assign(spans, below, apart=()):
     """Left-edge track assignment, lowest track first.
 
     spans maps each net to its (low, high) columns; below holds (lower, upper) pairs where the
     lower net's riser and the upper net's riser meet in one column. A net goes on a track only
-    once every net that must pass under it sits on a lower track.
+    once every net that must pass under it sits on a lower track. Two nets of apart never run
+    side by side on neighbouring tracks; a track left empty for that stays empty.
     """
     lower = {net: set() for net in spans}
     for low_net, high_net in below:
         if low_net not in spans or high_net not in spans:
             raise RouteError(f"constraint between {low_net} and {high_net}, which have no segment here")
         lower[high_net].add(low_net)
+    apart = set(apart)
     order = sorted(spans, key=lambda net: (spans[net][0], spans[net][1], net))
     track = {}
     level = 0
     while len(track) < len(spans):
         end = None
+        kept_apart = False
         for net in order:
             if net in track or any(track.get(other, level) >= level for other in lower[net]):
                 continue
             left, right = extent(*spans[net])
             if end is not None and left - end < SPACE - 1e-6:
                 continue
+            if net in apart and any(track[other] == level - 1 and other in apart and _beside(spans[net], spans[other])
+                                    for other in track):
+                kept_apart = True
+                continue
             track[net] = level
             end = right
-        if end is None:
+        if end is None and not kept_apart:
             stuck = sorted(net for net in spans if net not in track)
             raise RouteError(f"no track order exists for {', '.join(stuck[:6])}: their columns cross in a cycle")
         level += 1
     return track
+
+
+def _beside(span, other):
+    left, right = extent(*span)
+    other_left, other_right = extent(*other)
+    return left < other_right + SPACE and other_left < right + SPACE
 
 
 @dataclass

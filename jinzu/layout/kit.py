@@ -309,6 +309,11 @@ class Mos:
         if role is not None:
             self.instance.set_property(ROLE_KEY, f"jinzu role={role}")
         self.activ = activ.transformed(trans)
+        # The gate strap keeps clear of all the PCell's Activ and Metal1. Under 0.16 um of width the PCell
+        # widens the Activ at the contacts, and their Metal1 reaches past the channel.
+        self.outer = db.DBox()
+        for box in boxes(self.pcell, ACTIV) + boxes(self.pcell, METAL1):
+            self.outer += box.transformed(trans)
         self.gates = sorted((b.transformed(trans) for b in boxes(self.pcell, GATPOLY)), key=lambda b: b.left)
         self.strips = sorted((b.transformed(trans) for b in boxes(self.pcell, METAL1)), key=lambda b: b.left)
         if len(self.gates) != int(ng) or len(self.strips) != int(ng) + 1:
@@ -320,7 +325,7 @@ class Mos:
 
     @property
     def gate_edge(self):
-        return self.activ.bottom if self.flip else self.activ.top
+        return self.outer.bottom if self.flip else self.outer.top
 
     @property
     def strip_edge(self):
@@ -348,6 +353,11 @@ class Mos:
         left = min(p[0] for p in pads)
         right = max(p[1] for p in pads)
         rect(self.cell, GATPOLY, left, self.at(GATE_POLY[0]), right, self.at(GATE_POLY[1]))
+        # fingers of a narrow device end short of the bar
+        for gate in self.gates:
+            end = gate.bottom if self.flip else gate.top
+            if abs(end - self.at(GATE_POLY[0])) > 1e-6:
+                rect(self.cell, GATPOLY, gate.left, end, gate.right, self.at(GATE_POLY[0]))
         for pad_left, pad_right in pads:
             region = db.DBox(pad_left + CONT_ENCLOSURE, min(self.at(GATE_CONT[0]), self.at(GATE_CONT[1])),
                              pad_right - CONT_ENCLOSURE, max(self.at(GATE_CONT[0]), self.at(GATE_CONT[1])))

@@ -20,6 +20,8 @@ FIRST_LEVEL = 0.55
 STRIP_CLEARANCE = 0.55
 GATE_CLEARANCE = 1.00
 MARGIN = 0.60
+# a tie between two rows keeps its contacts this far from the ring's, which run along the ring's sides
+RUNG_INSET = kit.CONT_SPACE
 
 
 class WellError(ValueError):
@@ -43,6 +45,24 @@ class WellBlock:
     outline: db.DBox
 
 
+class Columns(dict):
+    """Exit columns of a cell, each mapped to its net. Two nets of guard never rise on Metal4
+    in neighbouring columns."""
+
+    def __init__(self, guard=()):
+        super().__init__()
+        self.guard = set(guard)
+
+    def blocked(self, net):
+        found = []
+        for x, owner in self.items():
+            if owner != net:
+                found.append(x)
+                if owner in self.guard and net in self.guard:
+                    found += [x - PITCH, x + PITCH]
+        return found
+
+
 def _assign(spans):
     """Left-edge levels for x spans {net: (low, high)}: nets on one level keep the Metal2 space."""
     order = sorted(spans, key=lambda net: (spans[net][0], spans[net][1], net))
@@ -64,32 +84,131 @@ def _assign(spans):
     return level_of
 
 
-def draw(layout, name, devices, well, ring, outside):
-    """The isolated p-well with its devices in one row, gates up and strips down.
+def _stretch(spans, net, x):
+    low, high = spans.get(net, (x, x))
+    spans[net] = (min(low, x), max(high, x))
 
-    devices are kit transistors in row order, all nmos with their body on the well net. Each
-    turns the strip that shares a net with its left neighbour to the left, or the one that shares
-    a net with its right neighbour to the right. Every strip runs down to a Metal2 level of its
-    net, and every gate up to one level above; the well net's strips also reach the p-well tie.
-    Nets in outside leave through Metal3 pads for a Via3, the ring's net through a stack on the
-    top of the ring. Every other net is labelled on its level.
+
+def row_width(widths):
+    """Inner width of a row of devices whose Activs are widths wide."""
+    return MARGIN + sum(widths) + DEVICE_GAP * (len(widths) - 1) + MARGIN
+
+
+def split_rows(devices, widths, limit):
+    """Devices in rows whose inner width stays within limit, widest first into the first row with room.
+
+    widths maps each device's name to its Activ width. Each row keeps the devices in their given
+    order; a device too wide for limit stands alone in a row.
     """
-    for device in devices:
-        if kit.MODELS.get(device.model) != "nmos" or device.body != well:
-            raise WellError(f"{device.name}: only nmos with the body on {well} go in the well")
-        if device.ng != 1:
-            raise WellError(f"{device.name}: ng={device.ng}; the well row draws one finger")
+    rows = []
+    for device in sorted(devices, key=lambda d: -widths[d.name]):
+        for row in rows:
+            if row_width([widths[d.name] for d in row] + [widths[device.name]]) <= limit + 1e-6:
+                row.append(device)
+                break
+        else:
+            rows.append([device])
+    order = {device.name: index for index, device in enumerate(devices)}
+    return [sorted(row, key=lambda d: order[d.name]) for row in rows]
+
+
+def draw(layout, name, devices, well, ring, outside):
+    """The isolated p-well with its devices in one row (draw_rows)."""
+    return draw_rows(layout, name, [devices], well, outside, ring=ring)
+
+
+def draw_rows(layout, name, rows, body, outside, ring=None, columns=None):
+    """Devices in rows, one well for all, the first row at the bottom, gates up and strips down.
+
+    nmos stand in an isolated p-well: a p-well tie ring on body inside an NWell ring tied to
+    ring, with nBuLay under both. pmos stand in an NWell filled inside a well tie ring on body.
+    A tie across the block under every row but the first joins the ring's sides.
+
+    In each row a device turns the strip that shares a net with its left neighbour to the left,
+    or the one that shares a net with its right neighbour to the right. Every strip runs down to
+    a Metal2 level of its net below the row, and every gate up to a level of its net above it;
+    body strips also reach the tie under their row. Nets in outside leave through Metal3 pads for
+    a Via3, the ring's net through a stack on the top of the ring; every other net is labelled
+    on a level. columns, a Columns, holds the exit columns already taken in the cell, in this
+    block's x, and the block adds its own, so that no two nets rise on Metal4 in one column.
+    """
+    kinds = {kit.MODELS.get(device.model) for devices in rows for device in devices}
+    if kinds == {"nmos"}:
+        if ring is None:
+            raise WellError("an isolated p-well needs the net of its NWell ring")
+    elif kinds == {"pmos"}:
+        if ring is not None:
+            raise WellError(f"an NWell of pmos has no ring net, {ring} given")
+    else:
+        raise WellError(f"one well holds nmos or pmos, found {sorted(str(kind) for kind in kinds)}")
+    kind = kinds.pop()
+    for devices in rows:
+        if not devices:
+            raise WellError("an empty row")
+        for device in devices:
+            if device.body != body:
+                raise WellError(f"{device.name}: only {kind} with the body on {body} go in the well")
+            if device.ng != 1:
+                raise WellError(f"{device.name}: ng={device.ng}; the well row draws one finger")
+    columns = Columns() if columns is None else columns
     cell = layout.create_cell(name)
 
-    # devices: strips to nets, then x spans of each net below the row and on the gate level
+    widths = [[kit.activ_box(kit.device_cell(layout, d.model, d.w, d.l, d.ng)).width() for d in devices]
+              for devices in rows]
+    right = max(row_width(found) for found in widths)
+    exits, wires = [], {}
+    rungs = []
+    base = 0.0
+    for index, devices in enumerate(rows):
+        if index:
+            rungs.append(base)
+            base += kit.TAP_WIDTH
+        top = _row(cell, devices, base, right, body, outside, columns, exits, wires)
+        base = top
+
+    inner = db.DBox(0.0, 0.0, right, base)
+    if kind == "nmos":
+        ptap = kit.guard_ring(cell, "ptap", inner)
+        for y in rungs:
+            _rung(cell, "ptap", right, y)
+        ntap_inner = ptap.enlarged(RING_TAP, RING_TAP)
+        ntap = kit.guard_ring(cell, "ntap", ntap_inner, well_ring=True)
+        well_ring = db.DPolygon(ptap.enlarged(WELL_OUTER, WELL_OUTER))
+        hole = ptap.enlarged(WELL_INNER, WELL_INNER)
+        well_ring.insert_hole([db.DPoint(hole.left, hole.bottom), db.DPoint(hole.left, hole.top),
+                               db.DPoint(hole.right, hole.top), db.DPoint(hole.right, hole.bottom)])
+        cell.shapes(kit.layer(cell, kit.NWELL)).insert(well_ring)
+        nbulay = ptap.enlarged(NBULAY, NBULAY)
+        kit.rect(cell, kit.NBULAY, nbulay.left, nbulay.bottom, nbulay.right, nbulay.top)
+
+        # ring net: a stack from the tie's Metal1 up to Metal3 on the top of the ring
+        ring_y = (ntap.top + ntap_inner.top) / 2
+        taken = columns.blocked(ring)
+        ring_x = free_column((ntap.left + ntap.right) / 2, taken, ntap.left + 0.5, ntap.right - 0.5)
+        kit.stack(cell, ring_x, ring_y, 1, 3)
+        kit.area_pad(cell, 3, ring_x, ring_y)
+        exits.insert(0, Exit(ring, ring_x, ring_y))
+        columns[ring_x] = ring
+        outline = ptap.enlarged(WELL_OUTER, WELL_OUTER)
+    else:
+        ntap = kit.guard_ring(cell, "ntap", inner)
+        for y in rungs:
+            _rung(cell, "ntap", right, y)
+        outline = ntap.enlarged(kit.NWELL_OVER_TAP, kit.NWELL_OVER_TAP)
+    return WellBlock(cell, exits, wires, outline)
+
+
+def _row(cell, devices, base, right, body, outside, columns, exits, wires):
+    """One row of the block from base up; returns the top of its inner box."""
+    layout = cell.layout()
+
+    # devices: strips to nets, then x spans of each net below the row
     placed = []
     x = MARGIN
     for device in devices:
         probe = kit.device_cell(layout, device.model, device.w, device.l, device.ng)
-        width = kit.activ_box(probe).width()
         placed.append((device, x))
-        x += width + DEVICE_GAP
-    right = x - DEVICE_GAP + MARGIN
+        x += kit.activ_box(probe).width() + DEVICE_GAP
 
     turned = set()
     for index, device in enumerate(devices):
@@ -116,8 +235,7 @@ def draw(layout, name, devices, well, ring, outside):
             strips.append((net, x_strip))
     spans = {}
     for net, x_strip in strips:
-        low, high = spans.get(net, (x_strip, x_strip))
-        spans[net] = (min(low, x_strip), max(high, x_strip))
+        _stretch(spans, net, x_strip)
 
     # a net on a gate and on a strip climbs between its two levels in a column of its own
     gate_x = {device.name: sum(probes[device.name]) / len(probes[device.name]) for device, _ in placed}
@@ -128,87 +246,114 @@ def draw(layout, name, devices, well, ring, outside):
         if net in spans and net not in climbs:
             target = [x_strip for n, x_strip in strips if n == net]
             middle = (gate_x[device.name] + sum(target) / len(target)) / 2
-            climbs[net] = _free_column(middle, taken, 0.0, right)
+            blocked = taken + (columns.blocked(net) if net in outside else [])
+            climbs[net] = free_column(middle, blocked, 0.0, right)
             taken.append(climbs[net])
-            low, high = spans[net]
-            spans[net] = (min(low, climbs[net]), max(high, climbs[net]))
+            _stretch(spans, net, climbs[net])
 
-    # exits of outside nets on their strip level, in columns clear of the climbs
+    # exits of outside nets on their strip level, in columns clear of the climbs; a column that
+    # the net already rises in from a row below is taken again where it lies within the net's span
     exits_x = {}
     for net in outside:
         if net in climbs:
             exits_x[net] = climbs[net]
         elif net in spans:
             low, high = spans[net]
-            exits_x[net] = _free_column((low + high) / 2, taken, 0.0, right)
+            exits_x[net] = _exit_column(net, (low + high) / 2, (low, high), taken, columns, right)
             taken.append(exits_x[net])
-            spans[net] = (min(low, exits_x[net]), max(high, exits_x[net]))
+            _stretch(spans, net, exits_x[net])
 
     level_of = _assign(spans)
     count = max(level_of.values()) + 1 if level_of else 0
-    levels = {f"strip{k}": FIRST_LEVEL + (count - 1 - k) * LEVEL_PITCH for k in range(count)}
-    bottom = FIRST_LEVEL + (count - 1) * LEVEL_PITCH + STRIP_CLEARANCE
-    tallest = max(kit.um(device.w) for device in devices)
-    levels["gate"] = kit.snap_up(bottom + tallest + kit.GATE_BAR[1] + GATE_CLEARANCE)
-    inner = db.DBox(0.0, 0.0, right, levels["gate"] + MARGIN)
-    tracks = Tracks(cell, levels)
+    levels = {f"strip{k}": base + FIRST_LEVEL + (count - 1 - k) * LEVEL_PITCH for k in range(count)}
+    bottom = base + FIRST_LEVEL + (count - 1) * LEVEL_PITCH + STRIP_CLEARANCE
 
     mos = {}
     for device, left in placed:
         mos[device.name] = kit.Mos(cell, device.model, device.w, device.l, device.ng, x=left, y=bottom)
-    tap_y = -kit.TAP_WIDTH / 2
+        mos[device.name].strap_gates()
+
+    # gate levels: each gate's contact, the climbs' tops and the exits of nets found on gates alone
+    gate_spans = {}
+    for device, _ in placed:
+        _stretch(gate_spans, device.gate, kit.snap(mos[device.name].gate_bar.center().x))
+    for net, x_climb in climbs.items():
+        _stretch(gate_spans, net, x_climb)
+    for net in outside:
+        if net in gate_spans and net not in spans:
+            low, high = gate_spans[net]
+            exits_x[net] = _exit_column(net, (low + high) / 2, (low, high), taken, columns, right)
+            taken.append(exits_x[net])
+            _stretch(gate_spans, net, exits_x[net])
+    gate_of = _assign(gate_spans)
+    tallest = max(kit.um(device.w) for device in devices)
+    first_gate = kit.snap_up(bottom + tallest + kit.GATE_BAR[1] + GATE_CLEARANCE)
+    gate_levels = {net: "gate" if k == 0 else f"gate{k}" for net, k in gate_of.items()}
+    for net, k in gate_of.items():
+        levels[gate_levels[net]] = first_gate + k * LEVEL_PITCH
+    top = first_gate + max(gate_of.values()) * LEVEL_PITCH + MARGIN
+    tracks = Tracks(cell, levels)
+
+    tap_y = base - kit.TAP_WIDTH / 2
     for device, _ in placed:
         m = mos[device.name]
-        m.strap_gates()
         for index, net in enumerate(strip_nets(device)):
             level = f"strip{level_of[net]}"
-            if net == well:
+            if net == body:
                 tracks.tie(m, index, level, net, tap_y)
             else:
                 tracks.strip(m, index, level, net)
-        tracks.gate(m, "gate", device.gate, x=kit.snap(m.gate_bar.center().x))
+        tracks.gate(m, gate_levels[device.gate], device.gate, x=kit.snap(m.gate_bar.center().x))
     for net, x_climb in climbs.items():
-        tracks.riser(net, x_climb, [f"strip{level_of[net]}", "gate"])
+        tracks.riser(net, x_climb, [f"strip{level_of[net]}", gate_levels[net]])
     for net, x_exit in exits_x.items():
+        columns[x_exit] = net
         if net in climbs:
+            exits.append(Exit(net, x_exit, levels[gate_levels[net]]))
             continue
-        y = levels[f"strip{level_of[net]}"]
-        tracks.reach(f"strip{level_of[net]}", net, x_exit)
+        level = f"strip{level_of[net]}" if net in level_of else gate_levels[net]
+        y = levels[level]
+        tracks.reach(level, net, x_exit)
         tracks.keep_out(net, x_exit, y - kit.AREA_PAD[1] / 2, y + kit.AREA_PAD[1] / 2)
         kit.via2(cell, x_exit, y)
         kit.area_pad(cell, 3, x_exit, y)
+        exits.append(Exit(net, x_exit, y))
     segments = tracks.draw()
-
-    # p-well tie, NWell ring with its tie, nBuLay under both
-    ptap = kit.guard_ring(cell, "ptap", inner)
-    ntap_inner = ptap.enlarged(RING_TAP, RING_TAP)
-    ntap = kit.guard_ring(cell, "ntap", ntap_inner, well_ring=True)
-    well_ring = db.DPolygon(ptap.enlarged(WELL_OUTER, WELL_OUTER))
-    hole = ptap.enlarged(WELL_INNER, WELL_INNER)
-    well_ring.insert_hole([db.DPoint(hole.left, hole.bottom), db.DPoint(hole.left, hole.top),
-                           db.DPoint(hole.right, hole.top), db.DPoint(hole.right, hole.bottom)])
-    cell.shapes(kit.layer(cell, kit.NWELL)).insert(well_ring)
-    nbulay = ptap.enlarged(NBULAY, NBULAY)
-    kit.rect(cell, kit.NBULAY, nbulay.left, nbulay.bottom, nbulay.right, nbulay.top)
-
-    # ring net: a stack from the tie's Metal1 up to Metal3 on the top of the ring
-    ring_y = (ntap.top + ntap_inner.top) / 2
-    ring_x = _free_column((ntap.left + ntap.right) / 2, list(exits_x.values()), ntap.left + 0.5, ntap.right - 0.5)
-    kit.stack(cell, ring_x, ring_y, 1, 3)
-    kit.area_pad(cell, 3, ring_x, ring_y)
-
-    exits = [Exit(ring, ring_x, ring_y)]
-    for net, x_exit in exits_x.items():
-        exits.append(Exit(net, x_exit, levels["gate"] if net in climbs else levels[f"strip{level_of[net]}"]))
-    wires = {}
     for (level, net), box in segments.items():
         if net not in outside and net not in wires:
             wires[net] = box
-    outline = ptap.enlarged(WELL_OUTER, WELL_OUTER)
-    return WellBlock(cell, exits, wires, outline)
+    return top
 
 
-def _free_column(x, taken, low, high):
+def _rung(cell, kind, right, y):
+    """A tie across the block from y up, joined to the ring's sides."""
+    top = y + kit.TAP_WIDTH
+    kit.tap(cell, kind, RUNG_INSET, y, right - RUNG_INSET, top)
+    kit.rect(cell, kit.ACTIV, 0.0, y, right, top)
+    inset = (kit.TAP_WIDTH - kit.TAP_METAL) / 2
+    kit.rect(cell, kit.METAL1, -kit.TAP_WIDTH / 2, y + inset, right + kit.TAP_WIDTH / 2, top - inset)
+    if kind == "ptap":
+        kit.rect(cell, kit.PSD, 0.0, y - kit.PSD_OVER_TAP, right, top + kit.PSD_OVER_TAP)
+
+
+def _exit_column(net, x, span, taken, columns, right):
+    """A free column for the net's exit near x, the net's own column from another row where one lies in span.
+
+    Where the net leaves elsewhere in the cell and none of those columns lies in span, the exit
+    stands at the end of span nearest to their mean.
+    """
+    blocked = taken + columns.blocked(net)
+    mine = [c for c, owner in columns.items() if owner == net]
+    own = [c for c in mine if span[0] - 1e-6 <= c <= span[1] + 1e-6
+           and all(abs(c - t) > PITCH - 1e-6 for t in blocked)]
+    if own:
+        return min(own, key=lambda c: (abs(c - x), c))
+    if mine:
+        x = min(max(sum(mine) / len(mine), span[0]), span[1])
+    return free_column(x, blocked, 0.0, right)
+
+
+def free_column(x, taken, low, high):
     """The column nearest x, within low..high, at least one pitch from every column taken."""
     best = None
     k = 0
