@@ -266,4 +266,4 @@ Both rows are met at every corner, ``clk_vdev`` with 0.108 V and ``clk_vjunction
 
 Run V2 measured the cost of the lines above. The tt deck that signoff wrote was run with plain ngspice, one thread each and two at a time, with and without the ``save`` and ``write`` lines. Both took 53.1 s of user time for 3,161 time points, 53.09 s without the lines and 53.16 s with them, and printed the same figures to every digit. The binary raw file holds the time and 159 node voltages and is 4.05 MB, the check took 0.8 s on it, and ngspice used 57 MB of memory with ``save nointernals`` against 80 MB without. The bench's four runs therefore add about 15 MB to the run folders and about 4 s to a CI run.
 
-The pytest cases run the check on a deck of one NMOS and one PMOS with every terminal held by a source, run once with ngspice and kept with its binary and ASCII raw files. The NMOS sits two levels down, with its source on an inner net of its subcircuit, so the flattened names are those that ngspice writes. From the sources, the largest device voltage is abs(VGB) of the NMOS at 1.1 + 0.4 = 1.5 V from 150 ns, the largest forward bias is the PMOS source at 1.2 V over its well at 0.9 V, 0.3 V from 450 ns, and the largest reverse bias is the isolated p-well at -0.4 V under its ring at 1.2 V, 1.6 V. The check gives these within 1 uV at the same times. Other cases cover each figure just past and just inside its ``--max`` option, the worst device first and last in the deck, the worst time first and last, the well rule, and the inputs listed above that cannot be judged.
+The pytest cases run the check on a deck of one NMOS and one PMOS with every terminal held by a source, which the tests run with ngspice to write its binary and ASCII raw files. The NMOS sits two levels down, with its source on an inner net of its subcircuit, so the flattened names are those that ngspice writes. From the sources, the largest device voltage is abs(VGB) of the NMOS at 1.1 + 0.4 = 1.5 V from 150 ns, the largest forward bias is the PMOS source at 1.2 V over its well at 0.9 V, 0.3 V from 450 ns, and the largest reverse bias is the isolated p-well at -0.4 V under its ring at 1.2 V, 1.6 V. The check gives these within 1 uV at the same times. Other cases cover each figure just past and just inside its ``--max`` option, the worst device first and last in the deck, the worst time first and last, the well rule, and the inputs listed above that cannot be judged.

@@ -169,7 +169,7 @@ def test_each_klayout_run_has_its_own_temporary_folder(monkeypatch, tmp_path):
 
     monkeypatch.setattr(place_pair.subprocess, "run", fake_run)
     monkeypatch.setattr(place_pair.shutil, "which", lambda name: "/usr/bin/" + name)
-    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     for _ in range(2):
         assert place_pair.draw("script.py", {}, str(tmp_path / "out.gds"), "test") == 0
     assert len(set(seen)) == 2 and all(folder != os.environ.get("TMPDIR") for folder in seen)

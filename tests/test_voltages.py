@@ -1,4 +1,7 @@
+import os
 import re
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -12,6 +15,20 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "voltages"
 DECK = CASES / "two_devices.sp"
 FIGURE = re.compile(r"^(\w+) = (-?\d+\.\d+)$")
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """The two-device deck run with ngspice, which writes its node voltages as binary and as ascii raw files."""
+    folder = tmp_path_factory.mktemp("two_devices")
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+    (folder / "two_devices.sp").write_text(DECK.read_text().replace(".lib cornerMOSlv.lib",
+                                                                     f".lib {kit / 'models' / 'cornerMOSlv.lib'}"))
+    result = subprocess.run(["ngspice", "-b", "two_devices.sp"], cwd=folder, capture_output=True, text=True,
+                            env={**os.environ, "PDK": "ihp-sg13g2"}, stdin=subprocess.DEVNULL)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return folder
 
 
 def write_raw(path, nodes, rows, binary=False):
@@ -57,12 +74,12 @@ def figures(lines):
 #   reverse        isolated p-well vpw at -0.4 V under its ring at vdd 1.2 V: 1.6 V, from 150 ns
 
 @pytest.mark.parametrize("raw", ["two_devices.raw", "two_devices_ascii.raw"])
-def test_figures_of_the_two_device_deck_follow_from_its_sources(capsys, raw):
-    code, out, err = check(capsys, CASES / raw, DECK)
+def test_figures_of_the_two_device_deck_follow_from_its_sources(capsys, runs, raw):
+    code, out, err = check(capsys, runs / raw, DECK)
     assert code == 0 and not err
     assert figures(out) == pytest.approx({"vdev_max_v": 1.5, "vjunction_max_v": 0.3,
                                           "vjunction_reverse_max_v": 1.6}, abs=1e-6)
-    result = voltages.measure(CASES / raw, DECK)
+    result = voltages.measure(runs / raw, DECK)
     assert result.device.text.startswith("|VGB| on xdut.xn.xm (sg13_lv_nmos)")
     assert result.device.time == pytest.approx(150e-9)
     assert result.forward.text == "source vdd to bulk nw of xdut.xp (sg13_lv_pmos)"
@@ -71,17 +88,17 @@ def test_figures_of_the_two_device_deck_follow_from_its_sources(capsys, raw):
     assert result.reverse.time == pytest.approx(150e-9)
 
 
-def test_the_committed_raw_files_come_from_the_deck():
+def test_binary_and_ascii_raw_files_of_the_deck_agree(runs):
     title = DECK.read_text().splitlines()[0]
     for raw in ("two_devices.raw", "two_devices_ascii.raw"):
-        assert (CASES / raw).read_bytes().split(b"\n", 1)[0].decode() == f"Title: {title}"
-    names, _, binary = voltages.read_raw(CASES / "two_devices.raw")
+        assert (runs / raw).read_bytes().split(b"\n", 1)[0].decode() == f"Title: {title}"
+    names, _, binary = voltages.read_raw(runs / "two_devices.raw")
     assert "v(xdut.xn.src)" in names
-    assert np.allclose(binary, voltages.read_raw(CASES / "two_devices_ascii.raw")[2], rtol=1e-14, atol=1e-20)
+    assert np.allclose(binary, voltages.read_raw(runs / "two_devices_ascii.raw")[2], rtol=1e-14, atol=1e-20)
 
 
-def test_only_the_three_figures_read_as_name_equals_number(capsys):
-    _, out, _ = check(capsys, CASES / "two_devices.raw", DECK)
+def test_only_the_three_figures_read_as_name_equals_number(capsys, runs):
+    _, out, _ = check(capsys, runs / "two_devices.raw", DECK)
     assert [line.split()[0] for line in out if FIGURE.match(line)] == [
         "vdev_max_v", "vjunction_max_v", "vjunction_reverse_max_v"]
     assert all("=" not in line for line in out[3:])
@@ -206,8 +223,8 @@ def test_a_missing_raw_file_fails(tmp_path, capsys):
     one_line_failure(*check(capsys, tmp_path / "none.raw", DECK), "cannot be read")
 
 
-def good_raw(tmp_path):
-    return (CASES / "two_devices.raw").read_bytes()
+def good_raw(runs):
+    return (runs / "two_devices.raw").read_bytes()
 
 
 @pytest.mark.parametrize("garble, says", [
@@ -220,9 +237,9 @@ def good_raw(tmp_path):
     (lambda data: data.replace(b"\t0\ttime\ttime", b"\t0\tv(g)\tvoltage"), "not the time"),
     (lambda data: data.replace(b"\t3\tv(nw)", b"\t9\tv(nw)"), "variable 3"),
 ])
-def test_a_garbled_binary_raw_file_fails(tmp_path, capsys, garble, says):
+def test_a_garbled_binary_raw_file_fails(tmp_path, capsys, runs, garble, says):
     raw = tmp_path / "run.raw"
-    raw.write_bytes(garble(good_raw(tmp_path)))
+    raw.write_bytes(garble(good_raw(runs)))
     one_line_failure(*check(capsys, raw, DECK), says)
 
 
@@ -232,9 +249,9 @@ def test_a_garbled_binary_raw_file_fails(tmp_path, capsys, garble, says):
     (lambda text: text.replace(" 1\t", " 7\t", 1), "numbered"),
     (lambda text: text.replace("6.000000000000001e-01", "nan", 1), "finite"),
 ])
-def test_a_garbled_ascii_raw_file_fails(tmp_path, capsys, garble, says):
+def test_a_garbled_ascii_raw_file_fails(tmp_path, capsys, runs, garble, says):
     raw = tmp_path / "run.raw"
-    raw.write_text(garble((CASES / "two_devices_ascii.raw").read_text()))
+    raw.write_text(garble((runs / "two_devices_ascii.raw").read_text()))
     one_line_failure(*check(capsys, raw, DECK), says)
 
 
@@ -267,8 +284,8 @@ def test_an_instance_of_an_unknown_cell_fails(tmp_path, capsys):
     one_line_failure(*check(capsys, raw, deck), "bbg_other, which no netlist defines")
 
 
-def test_a_missing_netlist_fails(tmp_path, capsys):
-    raw = CASES / "two_devices.raw"
+def test_a_missing_netlist_fails(tmp_path, capsys, runs):
+    raw = runs / "two_devices.raw"
     one_line_failure(*check(capsys, raw, DECK, "--netlist", str(tmp_path / "none.spice")), "cannot be read")
 
 
