@@ -275,17 +275,56 @@ with 5 ns also stopped in one of six mismatch samples at tt in a design run;
 it has no mismatch row. The cost of the benches is given in *Transient
 settings and simulation rate*.
 
+Extracted netlist and device voltages
+-------------------------------------
+
+Every bench now runs the device voltage check after each run (Own checks,
+Device voltage check). Run X1 took the three benches through ``signoff sim
+signoff/bbg.toml BENCH --samples 0`` at tt, ss_cold_low and ff_hot_high on
+the netlist extracted from the layout of *Clock level shifter layout*, and
+the trip bench with its 20 mismatch samples at tt. Run X0 is the same on the
+schematic, from the CI run of the commit that merged the benches.
+
+===========================================  ==========================  ==========================
+Figure                                       X1, extracted               X0, schematic
+===========================================  ==========================  ==========================
+block bench figures                          at tt and ss_cold_low;      all three corners
+                                             none at ff_hot_high, one
+                                             selector window undecided
+VLOW error, tt                               14.06 mV (layout run K5)    0.91 mV
+``vdev_max_v``, block bench                  1.39, 1.16, 1.52 V          9.72 to 11.45 V
+``vjunction_max_v``, block bench             0.546, 0.644, 0.392 V       0.388 to 0.640 V
+``vdev_max_v``, start-up bench               1.64, 1.15, 2.02 V          5.60 to 10.37 V
+``vjunction_max_v``, start-up bench          0.565, 0.469, 0.795 V       0.402 to 0.832 V
+``vdev_max_v``, trip bench                   1.21, 0.95, 1.32 V          5.67 to 6.64 V
+``vjunction_max_v``, trip bench              0.443, 0.442, 0.314 V       0.297 to 0.435 V
+trip points, 3 sigma of 20 samples at tt     -10.8 to +36.1 mV (up),     -18 to +36 mV (up),
+                                             -38.0 to +8.2 mV (down)     -36 to +19 mV (down)
+===========================================  ==========================  ==========================
+
+The extracted figures are given at tt, ss_cold_low and ff_hot_high. On the
+schematic the largest device voltages come from nodes that no device holds
+while VDDAUX is absent, such as the hysteresis stack HS1 to HS3, GPS and GU,
+which the simulation leaves at several volts from their wells in the first
+100 ns; the extracted netlist's wiring capacitance holds them near their
+neighbours. The forward bias on both netlists is VLOW above VPW through XSP
+early in the block and trip benches, and a shifted phase below VLOW at the
+first clock edges of the start-up bench. Both the figures and the rows of the
+device voltage check stand in ``signoff/pending`` until the cell is mended.
+
 Open items
 ----------
 
-- The layout is not drawn, so every row is held on the schematic only and is
-  listed in ``signoff/pending``.
+- On the extracted netlist the block bench leaves a selector window
+  undecided at ff_hot_high, the VLOW error at tt is 14.06 mV against 10 mV,
+  and the device voltage check finds junction forward bias above 0.3 V in all
+  three benches and 2.02 V on a device in the start-up bench at ff_hot_high
+  (Extracted netlist and device voltages). Each row is listed in
+  ``signoff/pending`` with its figure.
 - The 0.3 pF from VLOW to VDD is an estimate of the isolated well's junction
   to its ring, which extraction does not model. The power-up excess grows with
-  it, and the start-up row has 62 mV of margin at ss_cold_low.
+  it, and the start-up row has 62 mV of margin at ss_cold_low on the
+  schematic.
 - The loads on the shifted phases and on VDDAUX stand for CP1 and ``bbg_lls``,
   which are not designed. Their designs must stay within 20 fF a phase and
   0.2 uA from VDDAUX, or the bench must change with them.
-- The device voltage check is not built, so the forward bias of the shifted
-  phases' dips and of the well during the power-up ramp has not been checked
-  against its limit by that check.
