@@ -299,7 +299,8 @@ VLOW error, tt                               14.06 mV (layout run K5)    0.91 mV
 ``vdev_max_v``, trip bench                   1.21, 0.95, 1.32 V          5.67 to 6.64 V
 ``vjunction_max_v``, trip bench              0.443, 0.442, 0.314 V       0.297 to 0.435 V
 trip points, 3 sigma of 20 samples at tt     -10.8 to +36.1 mV (up),     -18 to +36 mV (up),
-                                             -38.0 to +8.2 mV (down)     -36 to +19 mV (down)
+                                             -38.0 to +8.2 mV (down)     -36 to +19 mV (down),
+                                                                         run L1
 ===========================================  ==========================  ==========================
 
 The extracted figures are given at tt, ss_cold_low and ff_hot_high. On the
