@@ -87,9 +87,10 @@ Switch settling
 A switch's on-resistance is VDS / ID from the tables at their first drain
 voltage of 25 mV, at the real gate and body voltages of each state in which
 the switch must conduct. The summing-node switches pass VBIAS and the F and
-plate switches VREF. XFP passes VPW from -0.4 to +0.375 V with its gate at
-VLOW + VDD and its body on VLOW, so in forward bias its VGS is VDD - VPW and
-its VSB is VPW. XFN's gate sits at the lower of VDD and VLOW + 1.6 V. A PMOS
+plate switches VREF. XFP passes VPW from -0.4 to +0.375 V with its body on
+VLOW. The sizer takes its gate at VLOW + VDD, so in forward bias its VGS is
+VDD - VPW and its VSB is VPW; the gate it will get is lower (Results,
+Switches). XFN's gate sits at the lower of VDD and VLOW + 1.6 V. A PMOS
 whose body bias lies past the tables' range of 0.4 V is left out of the
 on-resistance, which is the case for the PMOS of every transmission gate that
 passes VBIAS or VREF.
@@ -236,10 +237,16 @@ Every switch has l=0.13u. The resets of SUM, F and PF together have a
 slowest time constant of 69.3 ns against 69.7 ns. XS2 is four times the size
 that SUM alone needs, and XS3 was widened further to meet this.
 
-XFP meets its limit in forward bias at ss_cold_low and 0.9 V, with VGS of
-0.525 V and VSB of 0.375 V. Its time constant puts a pole at 3.39 MHz in the
-loop, about 8 degrees of phase at the amplifier's crossover of 455 kHz
-(Amplifier sizing, run Z1).
+XFP meets its limit in forward bias at ss_cold_low and 0.9 V only with its
+gate a full VDD above VLOW, where its VGS is 0.525 V and its VSB 0.375 V. Its
+time constant then puts a pole at 3.39 MHz in the loop, about 8 degrees of
+phase at the amplifier's crossover of 455 kHz (Amplifier sizing, run Z1). In
+the architecture ``bbg_lls`` drives XFP from VDDAUX, which ``bbg_clkls`` makes
+0.818 to 0.887 V above VLOW at ss_cold_low (Clock level shifter, Results, run
+L1). With its gate at VDDAUX, XFP does not follow VPW at the top codes at
+ss_cold_low and 0.9 V: CF's plate no longer carries VPW, the feedback through
+CF is lost, VPW runs away, and the span and error rows fail there (listed as
+``bbg:spec:span_high`` and ``bbg:spec:error``).
 
 ===============  ============  ======  ============  ====================================
 Floating nodes   At VPW        Budget  Worst point   Parts
@@ -376,6 +383,10 @@ start                       VAMP at the code's ideal level, CMP and X at the ope
                             ``jinzu size amp``; the first 24 clock periods are 10 ns long, so
                             that both code registers hold the code within about 100 ns
 ==========================  ====================================================================
+
+The negative region's stand-in drives GPb a full VDD above VLOW, which is
+above the VDDAUX of ``bbg_clkls``, so the study's figures at the top codes
+hold only at that gate level (Switch settling).
 
 The buffer is there because the summing node is reset to VBIAS while the
 plates of C2 and C1 move, and their charge, up to 16 Cu times VREF at each

@@ -26,7 +26,9 @@ VSS          supply     ground, one of the two rails of the selector
 VPW          input      island well, the other rail of the selector
 VLOW         output     low rail of the negative region and body of its
                         isolated well
-VDDAUX       output     supply of the negative region, about VLOW + VDD
+VDDAUX       output     supply of the negative region, 0.818 to 1.162 V
+                        above VLOW over the three corners (Results,
+                        run L1)
 PH0..PH3     input      charge pump phases of ``bbg_clkgen``, VSS to VDD
 PHL0..PHL3   output     the same phases shifted to VLOW and VDDAUX
 ===========  =========  ==================================================

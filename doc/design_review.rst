@@ -237,3 +237,21 @@ The parts of the plan that the second pass and the rules changed (the VLOW selec
      - serious
      - Gate to bulk is held to 1.65 V as well, and the gates of isolated-well devices swing to the lower of VDD and VLOW + 1.6 V. Junction reverse bias is printed and not limited.
      - existing: the device voltage check, which holds gate to bulk; CF's VSS switch driven to VGH, the lower of VDD and VLOW + 1.6 V (Adder sizing); planned: the clamp in ``bbg_cp1``
+
+Found in the drawn cells
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - XFP, CF's plate switch, gated from VDDAUX as ``bbg_clkls`` makes it, does not follow VPW at the top codes at ss_cold_low and 0.9 V, and VPW runs away.
+     - fatal
+     - None chosen yet.
+     - planned: ``transfer``; listed
