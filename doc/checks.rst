@@ -140,7 +140,7 @@ The method, the runs and the figures are in Offset mismatch.
 Device voltage check
 --------------------
 
-``jinzu check voltages`` reads one transient run of a testbench and finds the largest voltage across any MOS device and the largest forward bias of any junction. The sign-off does not judge voltages across devices, as its help on drawn layouts states, so every transient bench calls this check as the ``post`` script of its ``[[bench]]`` entry, and rows of the signoff configuration judge the figures that it prints. Today the clock bench is the only transient bench.
+``jinzu check voltages`` reads one transient run of a testbench and finds the largest voltage across any MOS device and the largest forward bias of any junction. The sign-off does not judge voltages across devices, as its help on drawn layouts states, so every transient bench calls this check as the ``post`` script of its ``[[bench]]`` entry, and rows of the signoff configuration judge the figures that it prints. Today four benches do so: the clock bench and the three benches of the clock level shifter (``clkls``, ``clkls_start`` and ``clkls_trip``).
 
 Inputs
 ~~~~~~
